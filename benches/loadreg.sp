@@ -1,0 +1,27 @@
+* loadreg: 0.1 mA plateau, 1 us ramp, 20 mA plateau; 1 us averages at the end of each
+.include ../circuits/revdtc.spice
+.include regulator.inc
+.include lockstart.inc
+.param vdd=1.8
+.param vref=1.2
+.param iload0_ma=0.1
+.param vout_offset=0
+
+Vvin vsrc 0 {vdd}
+Vload iload_ma 0 pwl(0 0.1 6u 0.1 7u 20 15u 20)
+
+.save v(vout) v(vgr)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 2n
+let vg_lock = v(vgr)[0]
+set vg_lock = "$&vg_lock"
+alterparam vg_start = $vg_lock
+reset
+tran 1n 15u
+wrdata loadreg.txt v(vout)
+echo "measure: delta_mv change_mv loadreg.txt v(vout) 5e-6 6e-6 14e-6 15e-6"
+.endc
+.end
