@@ -2,7 +2,7 @@ CONFIG := signoff/revdtc.toml
 B ?=
 C ?= tt
 
-.PHONY: sim test test-measure signoff bench
+.PHONY: sim test test-measure signoff bench plots
 
 # function bench at typical
 sim:
@@ -20,3 +20,7 @@ signoff:
 bench:
 	@test -n "$(B)" || { echo "make bench: name a bench, e.g. make bench B=step C=tt" >&2; exit 2; }
 	tclsh tools/bench.tcl $(CONFIG) $(B) $(C)
+
+# datasheet plots (needs gnuplot)
+plots:
+	tclsh tools/plots.tcl

@@ -105,131 +105,72 @@ Vam_hi vgc_hi vg_hi 0
 Cl_hi vg_hi 0 10p
 Vvg_hi vgs_hi 0 {vdd-0.15}
 Rh_hi vgs_hi vg_hi 1k
-.save v(xc_l3.nx) v(xc_l3.ny) v(xc_l3.px) v(xc_l3.py) v(xc_mid.nx) v(xc_mid.ny) v(xc_mid.px) v(xc_mid.py) v(xc_h3.nx) v(xc_h3.ny) v(xc_h3.px) v(xc_h3.py) v(nb_mid) v(pb_mid)
 .save i(vam_lo) i(vcp_lo) v(vg_lo) i(vam_l3) i(vcp_l3) v(vg_l3) i(vam_mid) i(vcp_mid) v(vg_mid) i(vam_h3) i(vcp_h3) v(vg_h3) i(vam_hi) i(vcp_hi) v(vg_hi)
 
 .control
 set num_threads=1
 tran 0.05n 2.6u 0 0.5n
 
-meas tran qb_lo integ i(vam_lo) from=395n to=595n
-meas tran qu_lo integ i(vam_lo) from=795n to=895n
-meas tran qd_lo integ i(vam_lo) from=1095n to=1195n
-meas tran iu_lo avg i(vam_lo) from=1600n to=1800n
-meas tran id_lo avg i(vam_lo) from=2400n to=2600n
-meas tran is_lo avg i(vcp_lo) from=395n to=595n
-meas tran lk_lo avg i(vam_lo) from=20n to=95n
+meas tran qb_lo integ i(vam_lo) from=395n to=595n > /dev/null
+meas tran qu_lo integ i(vam_lo) from=795n to=895n > /dev/null
+meas tran qd_lo integ i(vam_lo) from=1095n to=1195n > /dev/null
+meas tran iu_lo avg i(vam_lo) from=1600n to=1800n > /dev/null
+meas tran id_lo avg i(vam_lo) from=2400n to=2600n > /dev/null
+meas tran is_lo avg i(vcp_lo) from=395n to=595n > /dev/null
+meas tran lk_lo avg i(vam_lo) from=20n to=95n > /dev/null
 let i_up_lo = -iu_lo * 1e6
 let i_dn_lo = id_lo * 1e6
 let q_net_lo = qb_lo / 2 * 1e15
 let mis_lo = 200 * abs(i_up_lo - i_dn_lo) / (i_up_lo + i_dn_lo)
 
-meas tran qb_l3 integ i(vam_l3) from=395n to=595n
-meas tran qu_l3 integ i(vam_l3) from=795n to=895n
-meas tran qd_l3 integ i(vam_l3) from=1095n to=1195n
-meas tran iu_l3 avg i(vam_l3) from=1600n to=1800n
-meas tran id_l3 avg i(vam_l3) from=2400n to=2600n
-meas tran is_l3 avg i(vcp_l3) from=395n to=595n
-meas tran lk_l3 avg i(vam_l3) from=20n to=95n
+meas tran qb_l3 integ i(vam_l3) from=395n to=595n > /dev/null
+meas tran qu_l3 integ i(vam_l3) from=795n to=895n > /dev/null
+meas tran qd_l3 integ i(vam_l3) from=1095n to=1195n > /dev/null
+meas tran iu_l3 avg i(vam_l3) from=1600n to=1800n > /dev/null
+meas tran id_l3 avg i(vam_l3) from=2400n to=2600n > /dev/null
+meas tran is_l3 avg i(vcp_l3) from=395n to=595n > /dev/null
+meas tran lk_l3 avg i(vam_l3) from=20n to=95n > /dev/null
 let i_up_l3 = -iu_l3 * 1e6
 let i_dn_l3 = id_l3 * 1e6
 let q_net_l3 = qb_l3 / 2 * 1e15
 let mis_l3 = 200 * abs(i_up_l3 - i_dn_l3) / (i_up_l3 + i_dn_l3)
 
-meas tran qb_mid integ i(vam_mid) from=395n to=595n
-meas tran qu_mid integ i(vam_mid) from=795n to=895n
-meas tran qd_mid integ i(vam_mid) from=1095n to=1195n
-meas tran iu_mid avg i(vam_mid) from=1600n to=1800n
-meas tran id_mid avg i(vam_mid) from=2400n to=2600n
-meas tran is_mid avg i(vcp_mid) from=395n to=595n
-meas tran lk_mid avg i(vam_mid) from=20n to=95n
+meas tran qb_mid integ i(vam_mid) from=395n to=595n > /dev/null
+meas tran qu_mid integ i(vam_mid) from=795n to=895n > /dev/null
+meas tran qd_mid integ i(vam_mid) from=1095n to=1195n > /dev/null
+meas tran iu_mid avg i(vam_mid) from=1600n to=1800n > /dev/null
+meas tran id_mid avg i(vam_mid) from=2400n to=2600n > /dev/null
+meas tran is_mid avg i(vcp_mid) from=395n to=595n > /dev/null
+meas tran lk_mid avg i(vam_mid) from=20n to=95n > /dev/null
 let i_up_mid = -iu_mid * 1e6
 let i_dn_mid = id_mid * 1e6
 let q_net_mid = qb_mid / 2 * 1e15
 let mis_mid = 200 * abs(i_up_mid - i_dn_mid) / (i_up_mid + i_dn_mid)
 
-meas tran qb_h3 integ i(vam_h3) from=395n to=595n
-meas tran qu_h3 integ i(vam_h3) from=795n to=895n
-meas tran qd_h3 integ i(vam_h3) from=1095n to=1195n
-meas tran iu_h3 avg i(vam_h3) from=1600n to=1800n
-meas tran id_h3 avg i(vam_h3) from=2400n to=2600n
-meas tran is_h3 avg i(vcp_h3) from=395n to=595n
-meas tran lk_h3 avg i(vam_h3) from=20n to=95n
+meas tran qb_h3 integ i(vam_h3) from=395n to=595n > /dev/null
+meas tran qu_h3 integ i(vam_h3) from=795n to=895n > /dev/null
+meas tran qd_h3 integ i(vam_h3) from=1095n to=1195n > /dev/null
+meas tran iu_h3 avg i(vam_h3) from=1600n to=1800n > /dev/null
+meas tran id_h3 avg i(vam_h3) from=2400n to=2600n > /dev/null
+meas tran is_h3 avg i(vcp_h3) from=395n to=595n > /dev/null
+meas tran lk_h3 avg i(vam_h3) from=20n to=95n > /dev/null
 let i_up_h3 = -iu_h3 * 1e6
 let i_dn_h3 = id_h3 * 1e6
 let q_net_h3 = qb_h3 / 2 * 1e15
 let mis_h3 = 200 * abs(i_up_h3 - i_dn_h3) / (i_up_h3 + i_dn_h3)
 
-meas tran qb_hi integ i(vam_hi) from=395n to=595n
-meas tran qu_hi integ i(vam_hi) from=795n to=895n
-meas tran qd_hi integ i(vam_hi) from=1095n to=1195n
-meas tran iu_hi avg i(vam_hi) from=1600n to=1800n
-meas tran id_hi avg i(vam_hi) from=2400n to=2600n
-meas tran is_hi avg i(vcp_hi) from=395n to=595n
-meas tran lk_hi avg i(vam_hi) from=20n to=95n
+meas tran qb_hi integ i(vam_hi) from=395n to=595n > /dev/null
+meas tran qu_hi integ i(vam_hi) from=795n to=895n > /dev/null
+meas tran qd_hi integ i(vam_hi) from=1095n to=1195n > /dev/null
+meas tran iu_hi avg i(vam_hi) from=1600n to=1800n > /dev/null
+meas tran id_hi avg i(vam_hi) from=2400n to=2600n > /dev/null
+meas tran is_hi avg i(vcp_hi) from=395n to=595n > /dev/null
+meas tran lk_hi avg i(vam_hi) from=20n to=95n > /dev/null
 let i_up_hi = -iu_hi * 1e6
 let i_dn_hi = id_hi * 1e6
 let q_net_hi = qb_hi / 2 * 1e15
 let mis_hi = 200 * abs(i_up_hi - i_dn_hi) / (i_up_hi + i_dn_hi)
 
-meas tran dbg_l3_nx_off find v(xc_l3.nx) at=399n
-meas tran dbg_l3_nx_on find v(xc_l3.nx) at=400.9n
-meas tran dbg_l3_ny_off find v(xc_l3.ny) at=399n
-meas tran dbg_l3_ny_on find v(xc_l3.ny) at=400.9n
-meas tran dbg_l3_px_off find v(xc_l3.px) at=399n
-meas tran dbg_l3_px_on find v(xc_l3.px) at=400.9n
-meas tran dbg_l3_py_off find v(xc_l3.py) at=399n
-meas tran dbg_l3_py_on find v(xc_l3.py) at=400.9n
-meas tran dbg_mid_nx_off find v(xc_mid.nx) at=399n
-meas tran dbg_mid_nx_on find v(xc_mid.nx) at=400.9n
-meas tran dbg_mid_ny_off find v(xc_mid.ny) at=399n
-meas tran dbg_mid_ny_on find v(xc_mid.ny) at=400.9n
-meas tran dbg_mid_px_off find v(xc_mid.px) at=399n
-meas tran dbg_mid_px_on find v(xc_mid.px) at=400.9n
-meas tran dbg_mid_py_off find v(xc_mid.py) at=399n
-meas tran dbg_mid_py_on find v(xc_mid.py) at=400.9n
-meas tran dbg_h3_nx_off find v(xc_h3.nx) at=399n
-meas tran dbg_h3_nx_on find v(xc_h3.nx) at=400.9n
-meas tran dbg_h3_ny_off find v(xc_h3.ny) at=399n
-meas tran dbg_h3_ny_on find v(xc_h3.ny) at=400.9n
-meas tran dbg_h3_px_off find v(xc_h3.px) at=399n
-meas tran dbg_h3_px_on find v(xc_h3.px) at=400.9n
-meas tran dbg_h3_py_off find v(xc_h3.py) at=399n
-meas tran dbg_h3_py_on find v(xc_h3.py) at=400.9n
-meas tran dbg_nb_min min v(nb_mid) from=395n to=420n
-meas tran dbg_nb_max max v(nb_mid) from=395n to=420n
-meas tran dbg_pb_min min v(pb_mid) from=395n to=420n
-meas tran dbg_pb_max max v(pb_mid) from=395n to=420n
-meas tran dbgu_l3_pre integ i(vam_l3) from=795n to=799.9n
-meas tran dbgu_l3_pulse integ i(vam_l3) from=799.9n to=801.2n
-meas tran dbgu_l3_t1 integ i(vam_l3) from=801.2n to=803n
-meas tran dbgu_l3_t2 integ i(vam_l3) from=803n to=810n
-meas tran dbgu_l3_t3 integ i(vam_l3) from=810n to=895n
-meas tran dbgd_l3_pre integ i(vam_l3) from=1095n to=1099.9n
-meas tran dbgd_l3_pulse integ i(vam_l3) from=1099.9n to=1101.2n
-meas tran dbgd_l3_t1 integ i(vam_l3) from=1101.2n to=1103n
-meas tran dbgd_l3_t2 integ i(vam_l3) from=1103n to=1110n
-meas tran dbgd_l3_t3 integ i(vam_l3) from=1110n to=1195n
-meas tran dbgu_mid_pre integ i(vam_mid) from=795n to=799.9n
-meas tran dbgu_mid_pulse integ i(vam_mid) from=799.9n to=801.2n
-meas tran dbgu_mid_t1 integ i(vam_mid) from=801.2n to=803n
-meas tran dbgu_mid_t2 integ i(vam_mid) from=803n to=810n
-meas tran dbgu_mid_t3 integ i(vam_mid) from=810n to=895n
-meas tran dbgd_mid_pre integ i(vam_mid) from=1095n to=1099.9n
-meas tran dbgd_mid_pulse integ i(vam_mid) from=1099.9n to=1101.2n
-meas tran dbgd_mid_t1 integ i(vam_mid) from=1101.2n to=1103n
-meas tran dbgd_mid_t2 integ i(vam_mid) from=1103n to=1110n
-meas tran dbgd_mid_t3 integ i(vam_mid) from=1110n to=1195n
-meas tran dbgu_h3_pre integ i(vam_h3) from=795n to=799.9n
-meas tran dbgu_h3_pulse integ i(vam_h3) from=799.9n to=801.2n
-meas tran dbgu_h3_t1 integ i(vam_h3) from=801.2n to=803n
-meas tran dbgu_h3_t2 integ i(vam_h3) from=803n to=810n
-meas tran dbgu_h3_t3 integ i(vam_h3) from=810n to=895n
-meas tran dbgd_h3_pre integ i(vam_h3) from=1095n to=1099.9n
-meas tran dbgd_h3_pulse integ i(vam_h3) from=1099.9n to=1101.2n
-meas tran dbgd_h3_t1 integ i(vam_h3) from=1101.2n to=1103n
-meas tran dbgd_h3_t2 integ i(vam_h3) from=1103n to=1110n
-meas tran dbgd_h3_t3 integ i(vam_h3) from=1110n to=1195n
 let q_up = qu_mid * -1e15
 let q_dn = qd_mid * 1e15
 let i_avg = is_mid * -1e6

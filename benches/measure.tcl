@@ -272,3 +272,25 @@ proc measure::crossing_time {t v level direction t0 t1} {
     }
     error "measure: no $direction through $level between $t0 and $t1"
 }
+
+# SETTLING TIME
+
+# Start of the first window from which every window average in [t0, t1] lies
+# within tol of ref. Errors when even the last window is outside.
+proc measure::settle_time {t v t0 t1 width ref tol} {
+    set averages [window_averages $t $v $t0 $t1 $width]
+    set since -1
+    set k 0
+    foreach a $averages {
+        if {abs($a - $ref) > $tol} {
+            set since -1
+        } elseif {$since < 0} {
+            set since $k
+        }
+        incr k
+    }
+    if {$since < 0} {
+        error "measure: never settles within $tol of $ref between $t0 and $t1"
+    }
+    return [expr {$t0 + $since * $width}]
+}

@@ -90,6 +90,17 @@ proc post::evaluate {dir kind argv} {
             }
             return [expr {1e3 * [lindex [measure::worst_window $t $d $t0 $t1 $width 0.0] 0]}]
         }
+        settle_time_us {
+            args_count $kind $argv 7
+            lassign $argv file a b t0 t1 width tol_mv
+            set w [wave $dir $file]
+            set t [dict get $w t]
+            set d {}
+            foreach x [measure::column $w $a] y [measure::column $w $b] {
+                lappend d [expr {$x - $y}]
+            }
+            return [expr {1e6 * [measure::settle_time $t $d $t0 $t1 $width 0.0 [expr {1e-3 * $tol_mv}]]}]
+        }
         diff_ua {
             args_count $kind $argv 5
             lassign $argv file a b t0 t1

@@ -87,6 +87,26 @@ near "worst window, large one first: size" [expr {$d * 1e3}] 5.0 1e-3
 near "worst window, large one first: place" $where 0 0
 fails "no window fits" {measure::window_averages {0 1} {0 1} 0 0.5 0.6} "*no window*fits*"
 
+# SETTLING TIME: windows at +20, +5, -15, +3, +1 mV from 1.2 V, 1 us each
+set t {}
+set v {}
+foreach level {1.220 1.205 1.185 1.203 1.201} k {0 1 2 3 4} {
+    lappend t [expr {$k * 1e-6}] [expr {($k + 1) * 1e-6 - 1e-12}]
+    lappend v $level $level
+}
+lappend t 5e-6
+lappend v 1.201
+near "settles after a late excursion" [expr {1e6 * [measure::settle_time $t $v 0 5e-6 1e-6 1.2 0.012]}] 3.0 1e-6
+near "settles at once with a wide band" [expr {1e6 * [measure::settle_time $t $v 0 5e-6 1e-6 1.2 0.025]}] 0.0 1e-6
+near "a band of 4 mV keeps only the last window" [expr {1e6 * [measure::settle_time $t $v 0 5e-6 1e-6 1.2 0.004]}] 3.0 1e-6
+set early {}
+foreach level {1.230 1.201 1.203 1.199 1.200 1.200} {
+    lappend early $level $level
+}
+set early [lrange $early 0 [expr {[llength $t] - 1}]]
+near "settles after an early excursion" [expr {1e6 * [measure::settle_time $t $early 0 5e-6 1e-6 1.2 0.012]}] 1.0 1e-6
+fails "never settles" {measure::settle_time $t $v 0 5e-6 1e-6 1.25 0.012} "*never settles*"
+
 # EXTREMES, BOTH ORDERS
 set t {0 1 2 3 4}
 near "min, deep one first" [measure::extreme $t {1.0 0.7 0.9 0.8 1.0} 0 4 min] 0.7 1e-12

@@ -22,6 +22,30 @@ Each entry is a failure met while designing, with its cause and the fix.
   0.55 MHz, near the loop's crossover. Open: the function row at VREF 1.0 V,
   ss_cold shows whether the loop tolerates it.
 
+## VDTC
+
+- **Resetting the timing nodes behind a series evaluate switch cut K_VDTC to
+  0.08 ns/mV.** Cause: the mirror output went into triode during reset, and at
+  CLK rise the node lost 0.5 V to channel-charge sharing. Fix: no series switch;
+  the node discharges to VSS after its crossing, and a self-timed reset pulse at
+  CLK rise (a latch held until both detectors read high) recharges it.
+- **The first input pair (W 40 / L 3) ran in moderate inversion, gm/I 13/V.**
+  Fix: W 300 / L 0.5 in 30 fingers, gm/I about 20/V.
+- **A detector pfet of L 0.5 tripped 1.16 V below VIN, L 0.15 about 0.7 V.**
+  Fix: W 4 / L 0.25, 0.97 V at tt.
+- **The overlap delay, a chain of long-channel inverters, gave 9 ns instead of
+  1 ns.** Cause: long sky130 pfets have a high threshold and the chain crawls.
+  With a 9 ns overlap the closed loop settled 14 mV from VREF, since the pump's
+  up/down mismatch acts over the whole overlap. Fix: one weak-nfet stage and a
+  skewed inverter, 0.9-2.3 ns over the corners.
+- **A long starving nfet under a switching device collapsed the delay to
+  0.5 ns.** Cause: its channel charge shares with the output. Fix: long devices
+  only in the switching position.
+- **The supply current is 14.3-17.5 uA against a 12 uA block budget.** Cause:
+  with the folded input the mirror outputs draw the timing-node recharge,
+  2 C_T VIN fs (about 3 uA), on top of the 8 uA tail. Open; the ground current
+  row still has margin.
+
 ## Bias and charge pump
 
 - **Bias start-up took 6-7 us.** Cause: the 0.25-0.5 uA legs slew 1 pF
@@ -33,6 +57,18 @@ Each entry is a failure met while designing, with its cause and the fix.
   channel charge of the switched source device returns through VG after each
   pulse. Fix: shorter source devices, with the nfet sized so that the up and
   down tails cancel at VG 0.9 V (1 fC or less).
-- **Up/down current mismatch is 28 % sigma (5 samples, tt).** Cause: the bias
-  legs hold a single unit of the charge-pump source device (0.3 um2), 1/20 of
-  the pump's area, so their threshold mismatch dominates. Open.
+- **Up/down current mismatch was 28 % sigma (5 samples, tt).** Cause: each bias
+  leg held a single unit of the charge-pump source device (0.3 um2), 1/20 of
+  the pump's area, in moderate inversion, and NB chained through a pfet copy of
+  the PB stack. Fix: the reference is a unit of the sink stack, PB is mirrored
+  once from it, and the units run in strong inversion at about 1 um2 each:
+  9.3 % sigma over 30 samples at tt.
+- **A single L 30 nfet has no model.** Fix: two L 15 devices in series for the
+  NC diode.
+- **Bleeder currents on the switched stack nodes doubled the net-charge
+  spread.** Cause: a unit lifted above its drain conducts in reverse into VG.
+  Fix: removed.
+- **Net charge per cycle reaches 4.2 fC at ss_hot with VG at 1.5 V.** Cause:
+  after each pulse the stack nodes keep charging slowly from VG through the unit
+  and cascode (sub-threshold creep), and near a rail VG clips that creep on one
+  side only; it grows with unit area and temperature. Open.
