@@ -15,7 +15,12 @@ foreach config $configs {
     puts "== signoff run $config"
     set log [file join build [file rootname [file tail $config]].signoff.log]
     file mkdir build
-    set status [catch {exec signoff run $config 2>@1 | tee $log >@ stdout} message]
+    set status [catch {exec signoff run $config |& tee $log >@ stdout} message]
+    if {![file readable $log]} {
+        puts stderr "signoff_all: signoff run did not start: $message"
+        set bad 1
+        continue
+    }
     set f [open $log r]
     set lines [split [string trim [read $f]] \n]
     close $f
