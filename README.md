@@ -23,7 +23,34 @@ its clock generator and undershoot compensator.
 
 ## Results
 
-RESULTS_TABLE
+All rows are judged by `signoff run signoff/revdtc.toml` (run of 2026-12-21, the command that
+`make test` and CI run), on transistor-level schematics with estimated wire loads, at the five
+corners below; the worst figure and where it falls are given.
+
+| row | limit | worst figure | where | from |
+|---|---|---|---|---|
+| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.33 mV | tt | schematic |
+| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.12 mV | ss_hot, VREF 1.0 V | schematic |
+| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 7.59 mV | ff_cold, sample 11 | schematic |
+| load_reg: 0.1 to 20 mA | <= 12 mV | 2.29 mV | ff_hot | schematic |
+| undershoot: 1 to 10 mA in 100 ns | <= 300 mV | 242 mV | ss_hot | schematic |
+| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 235 mV | ss_hot | schematic |
+| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 1.09 mV | ff_hot | schematic |
+| settle_down | <= 12 mV | 0.64 mV | ff_hot | schematic |
+| iq: ground current at 0.1 mA, bias included | <= 40 uA | 23.5 uA | tt | schematic |
+| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 1.41 mV | ss_hot | schematic |
+| pm_light, pm_heavy: phase margin at 0.1 and 20 mA | >= 45 deg | not measured | | model, not built |
+| undershoot_tt and the model's agreement | <= 20 % | not measured | | model, not built |
+| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 10.5 dB, unmet | ff_hot | schematic |
+| undershoot_stretch | <= 200 mV | 242 mV, unmet | ss_hot | schematic |
+
+Typical figures from the same run: undershoot 200 mV, overshoot 189 mV, load regulation
+0.38 mV, psrr 13.4 dB. The core bench (`signoff sim signoff/revdtc.toml core --corner C
+--at vref=V`, 2026-12-21) gives the preprocessing stage and VDTC together a gain of 0.12 to
+0.26 ns of pulse-width difference per mV of output error, a first crossing 12.7 to 22.7 ns
+after the clock edge, and the right pulse sign at +-0.5 mV at every corner and VREF. The
+waveforms of the typical function and step benches are in `docs/function_tt.png` and
+`docs/step_tt.png` (made by `make plots`).
 
 Every figure above is from transistor-level schematics with estimated wire loads; nothing is
 drawn or extracted yet, and the model rows wait for the model. The open items, each with its
@@ -38,7 +65,7 @@ reason, are in `signoff/pending`, which `make test` prints.
 | `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
 
 `make test` is the test command that CI runs (`.ci/run`). The whole sign-off takes about
-RUN_MINUTES minutes on 8 cores.
+16 minutes on 8 cores.
 
 ## Ports
 
@@ -86,4 +113,22 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 
 ## Known issues
 
-KNOWN_ISSUES
+Dated 2026-12-21.
+
+- The real-number model does not exist yet, so the phase-margin rows and the model's agreement
+  with the transistors are not measured.
+- Nothing is drawn: the preprocessing stage and the VDTC come first, with DRC, LVS and the error
+  row on the extracted core.
+- Supply rejection at 100 kHz is 10.5-16.4 dB against the 20 dB stretch row. With VG tied to
+  VOUT by Cc, the output follows VIN until the loop acts, so rejection is about \|1 + T\| at
+  100 kHz; a feed-forward from VIN to VG is the planned remedy.
+- The undershoot is 242 mV at ss_hot against the 200 mV stretch row (the binding 300 mV holds).
+- The VDTC draws 14-18 uA against its 12 uA block budget, because the folded mirrors also
+  carry the timing-node recharge. The ground current is still 23.5 uA against 40 uA.
+- At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output pole falls
+  to about 0.55 MHz. The function row holds there (0.20 mV), but the model's phase margin should
+  be checked at that point.
+- The charge pump's net charge per cycle reaches 4.2 fC at ss_hot with VG at 1.5 V, against a
+  2 fC block budget (sub-threshold creep of the switched stack nodes). The error row still holds.
+- The worst error sample is 7.59 mV against 10 mV; the same mismatch sample is the worst at
+  every corner.
