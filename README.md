@@ -40,7 +40,8 @@ corners below; the worst figure and where it falls are given.
 | iq: ground current at 0.1 mA, bias included | <= 40 uA | 23.5 uA | tt | schematic |
 | startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 1.41 mV | ss_hot | schematic |
 | pm_light, pm_heavy: phase margin at 0.1 and 20 mA | >= 45 deg | not measured | | model, not built |
-| undershoot_tt and the model's agreement | <= 20 % | not measured | | model, not built |
+| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 200 mV | tt | schematic |
+| model_agreement_pct: the model's typical undershoot against the transistors' | <= 20 % | not measured | | model, not built |
 | psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 10.5 dB, unmet | ff_hot | schematic |
 | undershoot_stretch | <= 200 mV | 242 mV, unmet | ss_hot | schematic |
 
@@ -63,6 +64,7 @@ reason, are in `signoff/pending`, which `make test` prints.
 | `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv` |
 | `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
+| `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `docs/` |
 
 `make test` is the test command that CI runs (`.ci/run`). The whole sign-off takes about
 16 minutes on 8 cores.
@@ -99,6 +101,7 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still failing is listed
   in `signoff/pending`.
 - ngspice 45 with the sky130A kit under `$PDK_ROOT`, Tcl 8.6 (`tclsh`), GNU make.
+- gnuplot, for `make plots` only (Debian's `gnuplot-nox`).
 
 ## Layout of the repository
 
