@@ -177,7 +177,7 @@ proc run_folder {name log waves} {
     return $dir
 }
 
-set dir [run_folder step step_run.log step.txt]
+set dir [run_folder step step_requests.txt step.txt]
 post::run $dir
 near "undershoot of the step case" [post::figure undershoot_mv] 200.0 1e-6
 near "overshoot of the step case" [post::figure overshoot_mv] 160.0 1e-6
@@ -195,8 +195,8 @@ dict set post::figures dm 0.4
 dict set post::figures dp -0.2
 near "crossing of figures" [post::evaluate $dir crossing {-1 dm 1 dp}] [expr {1.0 / 3}] 1e-12
 
-fails "empty run log" {post::run [run_folder empty empty_run.log {}]} "*asks for no measurement*"
-fails "unknown kind" {post::run [run_folder unknown unknown_run.log step.txt]} "*unknown measurement*"
+fails "empty run log" {post::run [run_folder empty no_requests.txt {}]} "*asks for no measurement*"
+fails "unknown kind" {post::run [run_folder unknown unknown_request.txt step.txt]} "*unknown measurement*"
 fails "figure used first" {post::evaluate $scratch difference {nothing fa 1}} "*used before*"
 fails "wrong argument count" {post::evaluate $scratch dip_mv {step.txt v(vout) 0}} "*takes 5 arguments*"
 fails "no run log" {post::run [file join $scratch nowhere]} "*no run.log*"
