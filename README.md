@@ -66,8 +66,8 @@ reason, are in `signoff/pending`, which `make test` prints.
 | `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
 | `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `docs/` |
 
-`make test` is the test command that CI runs (`.ci/run`). The whole sign-off takes about
-16 minutes on 8 cores.
+`make test` is the test command that CI runs (`.ci/run`). The whole sign-off took 8 to 9
+minutes on 8 cores in the runs of 2026-12-21 (476-554 s, as `make test` prints it).
 
 ## Ports
 
