@@ -4,6 +4,7 @@
 .include ../circuits/revdtc_pre.spice
 .include ../circuits/revdtc_vdtc.spice
 .include ../circuits/revdtc_cp.spice
+.include ../circuits/revdtc_pass.spice
 .param vdd=1.8
 .param vref=1.2
 .param dv_mv=0
@@ -28,8 +29,13 @@ Xpre vin 0 vref vout vinp vinn revdtc_pre
 Xvdtc vin 0 clk vinp vinn pt up dnb revdtc_vdtc
 Xcp vin 0 up dnb nb nc pb pc vg revdtc_cp
 
-* CP load: pass gate and Cc, held at a mid-range gate voltage
-Cvg vg 0 10p
+* CP load: the pass cell, its drain held at VREF on its own supply, and VG
+* held at a mid-range value through 1 Mohm
+Vpass vpass_src 0 {vdd}
+Rpass vpass_src vpass 0.5
+Vdrain vdrain_src 0 {vref}
+Rdrain vdrain_src vdrain 1
+Xpass vpass vg vdrain revdtc_pass
 Rvg vg vg_src 1meg
 Vvg vg_src 0 0.9
 

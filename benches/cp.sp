@@ -1,6 +1,7 @@
 cp: revdtc_cp with its bias at VG 0.15, 0.3, vg, VIN-0.3 and VIN-0.15 V; prints up and down currents, their mismatch, charge a cycle, supply current
 .include ../circuits/revdtc_bias.spice
 .include ../circuits/revdtc_cp.spice
+.include ../circuits/revdtc_pass.spice
 .param vdd=1.8
 .param vg=0.9
 
@@ -20,6 +21,12 @@ Vdnb dnbsrc 0 pwl(
 + 401.05n {vdd} 499.95n {vdd} 500.05n 0 500.95n 0 501.05n {vdd} 899.95n {vdd} 900.05n 0 900.95n 0
 + 901.05n {vdd} 999.95n {vdd} 1000.05n 0 1000.95n 0 1001.05n {vdd} 1099.95n {vdd} 1100.05n 0 1100.95n 0
 + 1101.05n {vdd} 1999.95n {vdd} 2000.05n 0 2599.95n 0 2600.05n {vdd})
+* LOAD: each copy drives a pass cell, drains held at 1.2 V, on a supply of its own
+Vpass vpass_src 0 {vdd}
+Rpass vpass_src vpass 0.1
+Vdrain vdrain_src 0 1.2
+Rdrain vdrain_src vdrain 0.1
+
 * COPY AT VG = 0.15 V
 Vvin_lo vsrc_lo 0 {vdd}
 Rvin_lo vsrc_lo vin_lo 0.5
@@ -34,7 +41,7 @@ Rup_lo upsrc up_lo 200
 Rdnb_lo dnbsrc dnb_lo 200
 xc_lo vcp_lo 0 up_lo dnb_lo nb_lo nc_lo pb_lo pc_lo vgc_lo revdtc_cp
 Vam_lo vgc_lo vg_lo 0
-Cl_lo vg_lo 0 10p
+Xpass_lo vpass vg_lo vdrain revdtc_pass
 Vvg_lo vgs_lo 0 0.15
 Rh_lo vgs_lo vg_lo 1k
 * COPY AT VG = 0.3 V
@@ -51,7 +58,7 @@ Rup_l3 upsrc up_l3 200
 Rdnb_l3 dnbsrc dnb_l3 200
 xc_l3 vcp_l3 0 up_l3 dnb_l3 nb_l3 nc_l3 pb_l3 pc_l3 vgc_l3 revdtc_cp
 Vam_l3 vgc_l3 vg_l3 0
-Cl_l3 vg_l3 0 10p
+Xpass_l3 vpass vg_l3 vdrain revdtc_pass
 Vvg_l3 vgs_l3 0 0.3
 Rh_l3 vgs_l3 vg_l3 1k
 * COPY AT VG = vg
@@ -68,7 +75,7 @@ Rup_mid upsrc up_mid 200
 Rdnb_mid dnbsrc dnb_mid 200
 xc_mid vcp_mid 0 up_mid dnb_mid nb_mid nc_mid pb_mid pc_mid vgc_mid revdtc_cp
 Vam_mid vgc_mid vg_mid 0
-Cl_mid vg_mid 0 10p
+Xpass_mid vpass vg_mid vdrain revdtc_pass
 Vvg_mid vgs_mid 0 {vg}
 Rh_mid vgs_mid vg_mid 1k
 * COPY AT VG = VIN-0.3 V
@@ -85,7 +92,7 @@ Rup_h3 upsrc up_h3 200
 Rdnb_h3 dnbsrc dnb_h3 200
 xc_h3 vcp_h3 0 up_h3 dnb_h3 nb_h3 nc_h3 pb_h3 pc_h3 vgc_h3 revdtc_cp
 Vam_h3 vgc_h3 vg_h3 0
-Cl_h3 vg_h3 0 10p
+Xpass_h3 vpass vg_h3 vdrain revdtc_pass
 Vvg_h3 vgs_h3 0 {vdd-0.3}
 Rh_h3 vgs_h3 vg_h3 1k
 * COPY AT VG = VIN-0.15 V
@@ -102,7 +109,7 @@ Rup_hi upsrc up_hi 200
 Rdnb_hi dnbsrc dnb_hi 200
 xc_hi vcp_hi 0 up_hi dnb_hi nb_hi nc_hi pb_hi pc_hi vgc_hi revdtc_cp
 Vam_hi vgc_hi vg_hi 0
-Cl_hi vg_hi 0 10p
+Xpass_hi vpass vg_hi vdrain revdtc_pass
 Vvg_hi vgs_hi 0 {vdd-0.15}
 Rh_hi vgs_hi vg_hi 1k
 .save i(vam_lo) i(vcp_lo) v(vg_lo) i(vam_l3) i(vcp_l3) v(vg_l3) i(vam_mid) i(vcp_mid) v(vg_mid) i(vam_h3) i(vcp_h3) v(vg_h3) i(vam_hi) i(vcp_hi) v(vg_hi)

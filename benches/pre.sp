@@ -11,9 +11,16 @@ Vout vout_s 0 pwl(0 {vref+dvout_mv/1000} 3u {vref+dvout_mv/1000} 3.001u {vref+dv
 + 5u {vref+dvout_mv/1000+0.01} 5.001u {vref+dvout_mv/1000-0.01})
 Rout vout_s vout 10
 Xdut vin 0 vref vout vinp vinn revdtc_pre
-* LOAD: the VDTC pair gates
-Clp vinp 0 1.5p
-Cln vinn 0 1.5p
+* LOAD: the VDTC input pair in its own bias (tail from a PT replica, drains
+* into its mirror diodes), as revdtc_vdtc draws them, on its own supply
+Vld vld 0 {vdd}
+XLB lpt lpt vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ilb lpt 0 1u
+XLT ltail lpt vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP ldp vinp ltail vld sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+XLN ldn vinn ltail vld sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+XLDP ldp ldp 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLDN ldn ldn 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ROUT PROBE: 10 Mohm on each output near its level; VINP's steps 2 V at 7 us
 Vjp jp 0 pwl(0 {0.55*vref} 7u {0.55*vref} 7.001u {0.55*vref+2})
 Rjp jp vinp 10meg

@@ -111,7 +111,7 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 | `benches/` | plain ngspice decks, one a bench; `measure.tcl` and `post.tcl`, the measurements every bench uses |
 | `signoff/` | `revdtc.toml`, the locked `revdtc.limits.toml` copy, `pending` |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `docs/` | `review.md` (the plan's review findings and their tests), `design-notes.md` |
+| `docs/` | `review.md` (the plan's review findings and their tests), `blocks.md` (block figures), `design-notes.md`, two plots |
 | `tools/` | the Tcl behind the make targets |
 
 ## Known issues
@@ -127,11 +127,16 @@ Dated 2026-12-21.
   100 kHz; a feed-forward from VIN to VG is the planned remedy.
 - The undershoot is 242 mV at ss_hot against the 200 mV stretch row (the binding 300 mV holds).
 - The VDTC draws 14-18 uA against its 12 uA block budget, because the folded mirrors also
-  carry the timing-node recharge. The ground current is still 23.5 uA against 40 uA.
-- At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output pole falls
-  to about 0.55 MHz. The function row holds there (0.20 mV), but the model's phase margin should
-  be checked at that point.
-- The charge pump's net charge per cycle reaches 4.2 fC at ss_hot with VG at 1.5 V, against a
+  carry the timing-node recharge. The ground current is still 23.5 uA against 40 uA. Block
+  figures, with the runs that made them, are in `docs/blocks.md`.
+- At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output settles
+  into the VDTC pair in 291 ns (a pole near 2.5 MHz). The function row holds there (0.20 mV),
+  but the model's phase margin should be checked at that point.
+- The charge pump's net charge per cycle reaches 4.2 fC at ss_hot with VG 0.3 V below VIN, against a
   2 fC block budget (sub-threshold creep of the switched stack nodes). The error row still holds.
 - The worst error sample is 7.59 mV against 10 mV; the same mismatch sample is the worst at
   every corner.
+- The VDTC recharges its timing nodes after each CLK rise rather than through the CLK-low half
+  as first planned; that change still waits for its design review.
+- Copies made with m= on a kit device draw about the mismatch of one unit, so the pass cell,
+  the pump units and the VDTC tail are simulated with more mismatch than a real array has.

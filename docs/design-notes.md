@@ -9,7 +9,35 @@ Each entry is a failure met while designing, with its cause and the fix.
   on UP and DNB as a 2.5 GHz oscillation after each edge), and the ringing drives
   the charge-pump switches, so false charge reaches VG every cycle. Fix:
   `method=gear` for every simulation (`[spice]` in signoff/revdtc.toml); the same
-  deck then settles 2.3 mV from VREF.
+  deck, run by hand with the first-cut VDTC, then settled 2.3 mV from VREF.
+- **The start-up bench stopped on "timestep too small" at 0.48 us, with VIN near
+  0.44 V.** Cause: the sub-threshold logic and bias found no converging step.
+  Fix: a 1 Tohm shunt on every node (`rshunt=1e12`, under 2 pA a node).
+- **The step bench stopped on "timestep too small" at 17 us in the lock-start
+  replica.** Cause: the replica's forcing source (gain 1000) sees its own output
+  again through the replica's Cc, a loop gain far above one in the transient.
+  Fix: 1 uF on the replica's drain, which keeps that loop below unity.
+- **The near-lock decks lost the replica's gate voltage after `reset`.** Cause: a
+  `let` vector belongs to the plot of the run that made it. Fix: copy it into a
+  `set` variable before `alterparam` and `reset`.
+- **Copies made with m= on a kit device do not average their mismatch.** Eight
+  seeds of an nfet_01v8 W 1 / L 1 with m=100 spread 6.5 % in current against
+  10 % for one device, while one W 100 device spread 1 % (a hand-run deck on
+  the kit's mismatch models, 2026-12-21). So every m= array in these schematics
+  (the pass cell, the pump units, the VDTC tail) carries about the mismatch of a
+  single unit: pessimistic, never optimistic. The lock-start replica and the
+  regulator's pass cell each draw their own, so the replica's gate voltage
+  spreads 1.054-1.088 V over the 20 samples at tt and can miss the pass cell's
+  own lock value by about 20 mV. The error bench therefore sees VOUT move from
+  +15 mV to as much as +38 mV in the first 30 ns (sample 4) before the loop
+  pulls it in; every sample has settled by 2.5 us, ahead of the 3-4 us average
+  (full run, 2026-12-21).
+- **`make test` stopped before signoff started.** Cause: Tcl's `exec` takes
+  `2>@1` only as its last word, not inside a pipeline. Fix: `|&`, and a run that
+  does not start is reported and fails.
+- **signoff refused pending rows for the two unmet stretch rows.** Cause: a
+  stretch row gates nothing, so nothing fails under its row. Fix: they stand as
+  a note in signoff/pending.
 
 ## Preprocessing stage
 
@@ -18,9 +46,16 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **At VREF 1.0 V, ss_cold, the stage current falls to 0.23 uA and its output
   resistance rises to about 150 kohm.** Cause: 1.0 V is below the follower
   threshold with body effect plus the diode threshold at -40 C, so both devices
-  sit in weak inversion whatever the sizing. The output pole then falls to about
-  0.55 MHz, near the loop's crossover. Open: the function row at VREF 1.0 V,
-  ss_cold shows whether the loop tolerates it.
+  sit in weak inversion whatever the sizing. Into the VDTC pair's gates the
+  output then settles to 1 % in 291 ns, a pole near 2.5 MHz (docs/blocks.md).
+  Open; the function row holds there (0.20 mV), and the model's phase margin
+  must be checked at that point.
+- **The output resistance first read 4.6 kohm instead of 11 kohm.** Cause: the
+  follower's Cgs carries a VOUT step straight to VINN. Fix: measure with a
+  current step through a 10 Mohm probe, which is switched out for the DC sweep.
+- **A 1 Mohm probe held VINN at 0.45 V with VOUT at 0 at ss_cold, VREF 1.0 V.**
+  Cause: the branch carries only 0.1 uA there. Fix: 10 Mohm, biased near the
+  output level.
 
 ## VDTC
 
@@ -46,6 +81,12 @@ Each entry is a failure met while designing, with its cause and the fix.
   2 C_T VIN fs (about 3 uA), on top of the 8 uA tail. Open; the ground current
   row still has margin.
 
+- **The VDTC's reset no longer follows the plan.** The plan held both timing
+  nodes at VIN through the CLK-low half; the design recharges them in a
+  self-timed pulse after each CLK rise (about 2.3 ns at tt), and UP and DNB stay
+  idle while CLK is low. This change of the architecture has not had the plan's
+  review yet (signoff/pending).
+
 ## Bias and charge pump
 
 - **Bias start-up took 6-7 us.** Cause: the 0.25-0.5 uA legs slew 1 pF
@@ -62,13 +103,13 @@ Each entry is a failure met while designing, with its cause and the fix.
   the pump's area, in moderate inversion, and NB chained through a pfet copy of
   the PB stack. Fix: the reference is a unit of the sink stack, PB is mirrored
   once from it, and the units run in strong inversion at about 1 um2 each:
-  9.3 % sigma over 30 samples at tt.
+  9.1 % sigma over 30 samples at tt (docs/blocks.md).
 - **A single L 30 nfet has no model.** Fix: two L 15 devices in series for the
   NC diode.
 - **Bleeder currents on the switched stack nodes doubled the net-charge
   spread.** Cause: a unit lifted above its drain conducts in reverse into VG.
   Fix: removed.
-- **Net charge per cycle reaches 4.2 fC at ss_hot with VG at 1.5 V.** Cause:
+- **Net charge per cycle reaches 4.2 fC at ss_hot with VG 0.3 V below VIN.** Cause:
   after each pulse the stack nodes keep charging slowly from VG through the unit
   and cascode (sub-threshold creep), and near a rail VG clips that creep on one
   side only; it grows with unit area and temperature. Open.

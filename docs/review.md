@@ -11,6 +11,8 @@ Runs named below:
   samples a corner on the error row.
 - **core runs**: `signoff sim signoff/revdtc.toml core --corner C --at vref=V`, 2026-12-21, at
   tt (VREF 1.0, 1.2, 1.3 V), ss_cold and ff_cold (1.0 and 1.3 V), ss_hot and ff_hot (1.2 V).
+- **block runs**: the block benches at every corner, with mismatch samples at tt, as listed
+  in blocks.md.
 - **startup runs**: `signoff sim signoff/revdtc.toml startup --corner C`, 2026-12-21, all five
   corners.
 
@@ -23,10 +25,21 @@ Runs named below:
 | DR5 slew 3x optimistic | a cold start moves 15-21 pC and took 8-19 us; a 12 us function bench could not settle | function and start-up rows | K_PRE K_VDTC lowered and I_CP raised to 10 uA at the same crossover; function bench 30 us | function and startup rows; the startup bench prints the settling time | start-up row worst 1.41 mV (ss_hot), full run; settled within 12 mV from 3.1 us (ff_cold) to 6.2 us (ss_cold), startup runs |
 | DR6 a locally fitted pass device breaks the model's 20 % agreement | a gm fitted at 1 mA predicts 500-650 mV of undershoot, one at 10 mA 150-160 mV, against about 245 mV | model agreement goal | one large-signal table I(VSG, VSD) and C_gate(VSG) from a DC sweep of revdtc_pass, load edges at the same clock phase | model agreement goal | waits for the model; the transistors give 200 mV at tt (full run) with the load edge 20 ns after a clock rise |
 | DR7 phase margin by breaking the loop means nothing | with the CP integrator open the residual error drifts VG and moves the output pole 6x | phase-margin rows | Middlebrook series injection inside the closed model loop, charge delivered as Q = I_CP T | pm_light, pm_heavy; the model's unit test against the closed form | waits for the model |
-| DR8 an error bench started at lock hides the dead zone and leakage | from VOUT = VREF a sample inside the dead zone never pulses | error row reads low | each sample starts with VG at its 1 mA value and VOUT = VREF + 15 mV, then 3 us before a 1 us average | error row, 20 samples at each corner | worst 7.59 mV (ff_cold, sample 11); worst per corner 7.10 to 7.59 mV, full run |
+| DR8 an error bench started at lock hides the dead zone and leakage | from VOUT = VREF a sample inside the dead zone never pulses | error row reads low | each sample starts with VG at its 1 mA value and VOUT = VREF + 15 mV, then 3 us before a 1 us average | error row, 20 samples at each corner | worst 7.59 mV (ff_cold, sample 11); worst per corner 7.10 to 7.59 mV; every sample starts 15-38 mV above VREF and has settled by 2.5 us (waveforms of the full run) |
 | DR9 supply rejection at 100 kHz is 10-13 dB by construction | Cc holds VSG, so VOUT follows VIN until the loop acts: rejection is about \|1 + T\| | stretch row unmet | none now; a feed-forward from VIN to VG is the later option | psrr bench at every corner (stretch) | 10.5 dB (ff_hot) to 16.4 dB (ss_cold), unmet as predicted, full run |
+
+## Changes to the plan since the review
+
+- The VDTC recharges its timing nodes in a self-timed pulse after each CLK rise (about 2.3 ns
+  at tt) instead of holding them at VIN through the CLK-low half; UP and DNB still idle while
+  CLK is low. A series evaluate switch had cut K_VDTC to 0.08 ns/mV (design-notes.md). This
+  change has not yet had the plan's review; it stands in signoff/pending.
+- The charge pump's reference is a unit of the sink stack, and PB is mirrored once from it, for
+  matching (block runs: 9.1 % sigma of up/down mismatch over 30 samples at tt).
+
+## Budgets
 
 The plan's budget correction (the VDTC tail's charge and the timing-node recharge counted twice)
 turned out the other way for the folded input: the mirror outputs draw the recharge on top of the
-tail, so the VDTC takes 14-18 uA against its 12 uA budget. The ground-current row still holds at
+tail, so the VDTC takes 14-18 uA against its 12 uA budget (block runs). The ground-current row still holds at
 23.5 uA against 40 uA (tt, full run).
