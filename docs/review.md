@@ -19,7 +19,7 @@ Runs named below:
 | finding | failing case | severity | fix | test or run | figure |
 |---|---|---|---|---|---|
 | DR1 dead zone of several mV | a pulse needs 0.4-1 ns to pass the detectors, gates and the CP switch, so errors of 2-5 mV give no pulse and the loop rests at the edge | breaks the error row | UP and DNB both run an overlap past the second crossing, like a PLL phase detector's reset delay; CP up/down matched | core runs at +-0.5, +-1, +-2, +-20 mV; error row | the pulse-width difference has the right sign at +-0.5 mV at every corner and VREF (+0.088 / -0.098 ns at tt, 1.2 V); overlap 1.5 ns at tt in the function bench; error row worst 7.59 mV (ff_cold, sample 11), full run |
-| DR2 switched CP source disturbs the VDTC tail through a shared bias line | a 3-10 fC kick on a shared NB line cuts I_SS mid-conversion and shows as a 3-7 mV offset | offset | the VDTC tail has its own bias leg PT, decoupled with 1 pF; no switched source shares it | core runs with the real bias and CP as load | largest PT excursion during a cycle 0.35 mV (ff_cold); core offset at most 0.12 mV (tt, VREF 1.0) |
+| DR2 switched CP source disturbs the VDTC tail through a shared bias line | a 3-10 fC kick on a shared NB line cuts I_SS mid-conversion and shows as a 3-7 mV offset | offset | the VDTC tail has its own bias leg PT, decoupled with 1 pF; no switched source shares it | core runs with the real bias and CP as load | largest PT excursion from its mean over the last cycle, the slow settling of PT included, 0.35 mV (ff_cold); core offset at most 0.12 mV (tt, VREF 1.0) |
 | DR3 skewed inverters cannot trip at VIN - 0.5 V | with 4 uA and 125 fF, T_MIN reaches 47-58 ns, past the 50 ns window | no pulses at lock | detectors at the pfet_01v8 threshold, I_SS 8 uA, C_T about 85 fF | core runs print t_min_ns | 12.7 ns (ff_hot) to 22.7 ns (ss_cold), all within 25 ns |
 | DR4 no headroom for an nfet VDTC pair at VREF 1.0 V, ss_cold | followers leave 0.45 V; an nfet pair and its tail need more | I_SS collapses | folded input: pfet_01v8_lvt pair with its tail from VIN, nfet mirrors to the timing nodes | core runs at VREF 1.0 and 1.3 V, ss_cold and ff_cold; function rows at both VREF ends, every corner | tail VSD at least 0.35 V (ss_cold, VREF 1.3); function row worst 1.12 mV (ss_hot, VREF 1.0), full run |
 | DR5 slew 3x optimistic | a cold start moves 15-21 pC and took 8-19 us; a 12 us function bench could not settle | function and start-up rows | K_PRE K_VDTC lowered and I_CP raised to 10 uA at the same crossover; function bench 30 us | function and startup rows; the startup bench prints the settling time | start-up row worst 1.41 mV (ss_hot), full run; settled within 12 mV from 3.1 us (ff_cold) to 6.2 us (ss_cold), startup runs |
