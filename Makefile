@@ -1,17 +1,38 @@
 CONFIG := signoff/revdtc.toml
 B ?=
 C ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+CELLS := revdtc_pre revdtc_vdtc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test test-measure signoff bench plots
+.PHONY: sim test test-measure layout layout-png signoff bench plots crossings mc
 
 # function bench at typical
 sim:
 	signoff sim $(CONFIG) function --corner tt
 
-test: test-measure signoff
+test: test-measure layout signoff
 
 test-measure:
 	tclsh tests/measure.test.tcl
+
+# drawn cells, rebuilt from their scripts every time into build/layout
+layout:
+	@mkdir -p build/layout
+	@for cell in $(CELLS); do \
+	    rm -f build/layout/$$cell.gds; \
+	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 \
+	        || { cat build/layout/$$cell.log; echo "layout: $$cell failed" >&2; exit 1; }; \
+	    test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds" >&2; exit 1; }; \
+	    tail -n 1 build/layout/$$cell.log; \
+	done
+
+# layout pictures for the documents (needs the klayout module)
+layout-png: layout
+	@for cell in $(CELLS); do \
+	    $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 signoff:
 	tclsh tools/signoff_all.tcl
@@ -24,3 +45,14 @@ bench:
 # datasheet plots (needs gnuplot)
 plots:
 	tclsh tools/plots.tcl
+
+# block benches at the crossings of the ranges, outside CI (about 8 minutes on
+# 3 cores); writes build/crossings/table.md
+crossings:
+	tclsh tools/crossings.tcl
+
+# error bench, 200 mismatch samples at tt and ff_cold, outside CI and at low
+# priority; the record is written even when a sample misses the row
+mc:
+	nice -n 10 signoff sim $(CONFIG) error --corner tt,ff_cold --samples 200 --out build/mc; \
+	status=$$?; tclsh tools/mc.tcl build/mc || exit 1; exit $$status

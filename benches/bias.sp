@@ -29,15 +29,16 @@ Vtd td 0 pwl(0 0 1u {vdd*2/3})
 
 .control
 set num_threads=1
-tran 5n 8u
+* 20 us: NC, the slowest line, is still 9 mV from its value at 8 us when hot
+tran 5n 20u
 
-meas tran nbv avg v(nb) from=6u to=8u > /dev/null
-meas tran ncv avg v(nc) from=6u to=8u > /dev/null
-meas tran pbv avg v(pb) from=6u to=8u > /dev/null
-meas tran pcv avg v(pc) from=6u to=8u > /dev/null
-meas tran ptv avg v(pt) from=6u to=8u > /dev/null
-meas tran itail avg i(vtd) from=6u to=8u > /dev/null
-meas tran ivin avg i(vvin) from=6u to=8u > /dev/null
+meas tran nbv avg v(nb) from=18u to=20u > /dev/null
+meas tran ncv avg v(nc) from=18u to=20u > /dev/null
+meas tran pbv avg v(pb) from=18u to=20u > /dev/null
+meas tran pcv avg v(pc) from=18u to=20u > /dev/null
+meas tran ptv avg v(pt) from=18u to=20u > /dev/null
+meas tran itail avg i(vtd) from=18u to=20u > /dev/null
+meas tran ivin avg i(vvin) from=18u to=20u > /dev/null
 
 let ibias_ua = (-ivin - itail) * 1e6
 let itail_ua = itail * 1e6

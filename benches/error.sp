@@ -1,5 +1,5 @@
 * error: |VOUT - VREF| at 1 mA, started near lock (VG at its 1 mA value,
-* VOUT = VREF + 15 mV), 3 us to settle, then a 1 us average
+* VOUT = VREF + 15 mV), 3 us to settle, then a 1 us average, unsigned and signed
 .include ../circuits/revdtc.spice
 .include regulator.inc
 .include lockstart.inc
@@ -24,6 +24,7 @@ reset
 tran 1n 4u
 wrdata error.txt v(vout) v(vref)
 echo "measure: err_mv absdiff_mv error.txt v(vout) v(vref) 3e-6 4e-6"
+echo "measure: verr_signed_mv diff_mv error.txt v(vout) v(vref) 3e-6 4e-6"
 echo "vg_start_v = $vg_lock"
 .endc
 .end

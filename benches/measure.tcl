@@ -1,5 +1,5 @@
 # Waveform measurements shared by every bench: windowed averages, worst windows,
-# extremes, tone amplitudes and pulse widths over ngspice wrdata files.
+# extremes, tone amplitudes, pulse widths and ringing over ngspice wrdata files.
 
 namespace eval measure {}
 
@@ -249,6 +249,23 @@ proc measure::zero_crossing {xs ys} {
     error "measure: table never crosses zero"
 }
 
+# Largest y of a table and the x it belongs to, {x y}; the first on a tie.
+proc measure::largest {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "measure: a largest value needs two or more x, y pairs"
+    }
+    set best {}
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "measure: '$x $y' is not a pair of numbers"
+        }
+        if {$best eq "" || $y > [lindex $best 1]} {
+            set best [list $x $y]
+        }
+    }
+    return $best
+}
+
 # CROSSING TIMES
 
 # First time in [t0, t1] at which v crosses level in the given direction
@@ -271,6 +288,76 @@ proc measure::crossing_time {t v level direction t0 t1} {
         if {$tx >= $t0 && $tx <= $t1} {return $tx}
     }
     error "measure: no $direction through $level between $t0 and $t1"
+}
+
+# RINGING
+
+# Excursions of a step response in window averages over [t0, t1], from the
+# final value (the average over [tf0, tf1]): the largest, and the largest of
+# the other sign in the lobe that follows it, which ends where the response is
+# back on the first side by more than the floor. The floor is the largest
+# window away from its stretch's mean, in [tb0, tb1] before the step and in
+# [tf0, tf1]. Returns {first second floor}; second is 0 when nothing crosses.
+# The lobe is sought only up to 6 times the time of the first extreme: a
+# second-order response has its second extreme within 5 times it wherever
+# the ratio is above 5 %, and a later excursion is not its ringing.
+proc measure::ringing {t v t0 t1 width tf0 tf1 tb0 tb1} {
+    set final [average $t $v $tf0 $tf1]
+    set before [average $t $v $tb0 $tb1]
+    set floor [expr {max([lindex [worst_window $t $v $tf0 $tf1 $width $final] 0],
+                         [lindex [worst_window $t $v $tb0 $tb1 $width $before] 0])}]
+    set deviations {}
+    foreach a [window_averages $t $v $t0 $t1 $width] {
+        lappend deviations [expr {$a - $final}]
+    }
+    set first 0.0
+    set where -1
+    set k 0
+    foreach d $deviations {
+        if {abs($d) > $first} {
+            set first [expr {abs($d)}]
+            set where $k
+        }
+        incr k
+    }
+    if {$first <= $floor} {
+        error "measure: no excursion above the floor of $floor between $t0 and $t1"
+    }
+    set sign [expr {[lindex $deviations $where] < 0 ? -1.0 : 1.0}]
+    set second 0.0
+    set crossed 0
+    foreach d [lrange $deviations [expr {$where + 1}] [expr {6 * ($where + 1) - 1}]] {
+        set past [expr {-$sign * $d}]
+        if {$past > 0} {
+            set crossed 1
+        } elseif {$crossed && $past < -$floor} {
+            break
+        }
+        if {$crossed} {
+            set second [expr {max($second, $past)}]
+        }
+    }
+    return [list $first $second $floor]
+}
+
+# Damping ratio of a second-order loop whose neighbouring extremes have the
+# ratio r, from r = exp(-pi zeta / sqrt(1 - zeta^2)).
+proc measure::damping {ratio} {
+    if {![string is double -strict $ratio] || $ratio <= 0} {
+        error "measure: ringing ratio '$ratio' is not a positive number"
+    }
+    set l [expr {log($ratio)}]
+    return [expr {-$l / sqrt(acos(-1) ** 2 + $l * $l)}]
+}
+
+# Phase margin in degrees of T(s) = wn^2 / (s (s + 2 zeta wn)).
+proc measure::phase_margin {zeta} {
+    if {![string is double -strict $zeta]} {
+        error "measure: damping '$zeta' is no number"
+    }
+    set z2 [expr {$zeta * $zeta}]
+    set crossing [expr {sqrt(sqrt(1 + 4 * $z2 * $z2) - 2 * $z2)}]
+    return [expr {atan2(2 * $zeta, $crossing) * 180 / acos(-1)}]
 }
 
 # SETTLING TIME

@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval post {
     variable waves {}
     variable figures {}
+    variable unmeasured {}
 }
 
 proc post::wave {dir name} {
@@ -30,6 +31,21 @@ proc post::figure {name} {
     return [dict get $figures $name]
 }
 
+# A figure that a run cannot give, such as a damping with no overshoot, is
+# printed as a plain statement and stays unmeasured; a figure made from it is
+# unmeasured too, and a row that needs it finds no figure and fails.
+proc post::measured {name} {
+    variable unmeasured
+    if {[dict exists $unmeasured $name]} {return 0}
+    figure $name
+    return 1
+}
+
+proc post::unmeasured {name} {
+    variable unmeasured
+    return [list unmeasured [dict get $unmeasured $name]]
+}
+
 proc post::args_count {kind args_given want} {
     if {[llength $args_given] != $want} {
         error "post: '$kind' takes $want arguments, got [llength $args_given]: $args_given"
@@ -47,6 +63,14 @@ proc post::evaluate {dir kind argv} {
             set d [expr {[measure::average $t [measure::column $w $a] $t0 $t1]
                          - [measure::average $t [measure::column $w $b] $t0 $t1]}]
             return [expr {1e3 * abs($d)}]
+        }
+        diff_mv {
+            args_count $kind $argv 5
+            lassign $argv file a b t0 t1
+            set w [wave $dir $file]
+            set t [dict get $w t]
+            return [expr {1e3 * ([measure::average $t [measure::column $w $a] $t0 $t1]
+                                 - [measure::average $t [measure::column $w $b] $t0 $t1])}]
         }
         change_mv {
             args_count $kind $argv 6
@@ -168,6 +192,47 @@ proc post::evaluate {dir kind argv} {
             }
             return [measure::zero_crossing $xs $ys]
         }
+        worst_of - worst_at {
+            if {[llength $argv] < 4 || [llength $argv] % 2} {error "post: '$kind' takes x, figure pairs"}
+            set xs {}
+            set ys {}
+            foreach {x name} $argv {
+                lappend xs $x
+                lappend ys [figure $name]
+            }
+            lassign [measure::largest $xs $ys] x y
+            return [expr {$kind eq "worst_at" ? $x : $y}]
+        }
+        ring_first_mv - ring_second_mv - ring_floor_mv - ring_ratio - ring_ratio_max {
+            args_count $kind $argv 9
+            lassign $argv file a t0 t1 width tf0 tf1 tb0 tb1
+            set w [wave $dir $file]
+            lassign [measure::ringing [dict get $w t] [measure::column $w $a] $t0 $t1 $width $tf0 $tf1 $tb0 $tb1] first second floor
+            switch -- $kind {
+                ring_first_mv {return [expr {1e3 * $first}]}
+                ring_second_mv {return [expr {1e3 * $second}]}
+                ring_floor_mv {return [expr {1e3 * $floor}]}
+                ring_ratio {
+                    if {$second <= $floor} {
+                        return [list unmeasured [format "no overshoot above the floor of %.3g mV" [expr {1e3 * $floor}]]]
+                    }
+                    return [expr {$second / $first}]
+                }
+                ring_ratio_max {return [expr {($second + $floor) / $first}]}
+            }
+        }
+        damping {
+            args_count $kind $argv 1
+            set name [lindex $argv 0]
+            if {![measured $name]} {return [unmeasured $name]}
+            return [measure::damping [figure $name]]
+        }
+        phase_margin_deg {
+            args_count $kind $argv 1
+            set name [lindex $argv 0]
+            if {![measured $name]} {return [unmeasured $name]}
+            return [measure::phase_margin [figure $name]]
+        }
         magnitude {
             args_count $kind $argv 1
             return [expr {abs([figure [lindex $argv 0]])}]
@@ -180,6 +245,7 @@ proc post::evaluate {dir kind argv} {
 
 proc post::run {dir} {
     variable figures
+    variable unmeasured
     set log [file join $dir run.log]
     if {![file readable $log]} {error "post: no run.log in $dir"}
     set f [open $log r]
@@ -192,10 +258,15 @@ proc post::run {dir} {
         if {[llength $words] < 2} {error "post: request '$line' names no figure and kind"}
         set argv [lassign $words name kind]
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} {error "post: bad figure name '$name'"}
-        if {[dict exists $figures $name]} {error "post: figure '$name' is requested twice"}
+        if {[dict exists $figures $name] || [dict exists $unmeasured $name]} {error "post: figure '$name' is requested twice"}
         set value [evaluate $dir $kind $argv]
-        dict set figures $name $value
-        puts [format "%s = %.6g" $name $value]
+        if {[lindex $value 0] eq "unmeasured"} {
+            dict set unmeasured $name [lindex $value 1]
+            puts "$name: not measured, [lindex $value 1]"
+        } else {
+            dict set figures $name $value
+            puts [format "%s = %.6g" $name $value]
+        }
         incr count
     }
     if {$count == 0} {error "post: run.log asks for no measurement"}

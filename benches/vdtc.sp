@@ -1,6 +1,6 @@
-vdtc: VDTC block; t_min_ns, UP/DN widths and their difference over dvin_mv, k_ns_per_mv, i_vin_ua, tail_vsd_v, idle glitches
+vdtc: VDTC block; t_min_ns, UP/DN widths and their difference over dvin_mv, k_ns_per_mv, i_vin_ua, tail_vsd_v, idle glitches, reset with the tail starved
 .include ../circuits/revdtc_vdtc.spice
-.param vdd=1.8 vcm=0.6 dvin_mv=0 full=1
+.param vdd=1.8 vcm=0.6 dvin_mv=0 full=1 ibias_ua=1
 * SUPPLY
 Vvin vsrc 0 {vdd}
 Rvin vsrc vin 0.5
@@ -8,7 +8,7 @@ Rvin vsrc vin 0.5
 Vidut vin vdut 0
 * PT LEG: replica of the bias block's own leg, 1 uA, decoupled
 XMB pt pt vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ibias pt 0 1u
+Ibias pt 0 {ibias_ua*1u}
 XCB pt vin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * CLOCK: 10 MHz, 100 ps edges, through 200 ohm; rises at 50, 150, 250, 350 ns
 Vclk clks 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
@@ -32,7 +32,7 @@ Cwd dnb 0 5f
 * run mode: full=0 runs only 0 and +-2 mV (mismatch samples)
 Vmode mode 0 {full}
 Rmode mode 0 1meg
-.save v(mode) v(clk) v(up) v(dnb) v(vdut) i(vidut) v(xdut.sn) v(xdut.sp) v(xdut.vtn) v(xdut.vtp) v(xdut.tail)
+.save v(mode) v(clk) v(up) v(dnb) v(vdut) i(vidut) v(xdut.sn) v(xdut.sp) v(xdut.vtn) v(xdut.vtp) v(xdut.tail) v(xdut.rstb)
 .control
 set num_threads=1
 set labels = ( z m2 p2 m20 m1 m0p5 p0p5 p1 p20 m100 p100 )
@@ -103,5 +103,29 @@ if md > 0.5
   echo "sign_dt_p0p5 = $&sp"
   echo "sign_dt_m0p5 = $&sm"
 end
+* STARVED TAIL: IBIAS 0.1 uA, neither node crosses within a period, so every
+* CLK rise finds both detectors reading high nodes; the reset must still last
+* about 1 ns. RSTB low time at VIN/2 after each CLK rise, nodes at each rise.
+alterparam dvin_mv = 0
+alterparam ibias_ua = 0.1
+reset
+tran 20p 455n 0 20p
+let vh = v(vdut)/2
+let rstl = v(xdut.rstb) lt vh
+let rmin = 100
+let k = 0
+foreach tr 50e-9 150e-9 250e-9 350e-9
+  let t1 = $tr + 40e-9
+  meas tran rw integ rstl from=$tr to=$&t1
+  meas tran vtpr find v(xdut.vtp) at=$tr
+  meas tran vtnr find v(xdut.vtn) at=$tr
+  let rwn = rw*1e9
+  let rmin = (rmin + rwn)/2 - abs(rmin - rwn)/2
+  let k = k + 1
+  echo "starved_reset_ns_$&k = $&rwn"
+  echo "starved_vtp_at_rise_v_$&k = $&vtpr"
+  echo "starved_vtn_at_rise_v_$&k = $&vtnr"
+end
+echo "starved_reset_min_ns = $&rmin"
 .endc
 .end

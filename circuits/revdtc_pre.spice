@@ -11,8 +11,4 @@ XFN VIN VOUT VINN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 p
 * sets 2.6 uA a branch at VREF 1.2
 XDP VINP VINP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=8 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XDN VINN VINN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=8 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* WIRE LOADS
-* 30 um met1 to the VDTC pair
-Cw_VINP VINP VSS 5f
-Cw_VINN VINN VSS 5f
 .ends

@@ -15,9 +15,10 @@ XOP VTP DRP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.5
 XDN DRN DRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XON VTN DRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * TIMING CAPACITORS
-* 54 fF of the ~85 fF C_T, bottom plate on VIN
-XCP VTP VIN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN VTN VIN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 39 fF of the ~90 fF C_T, bottom plate on VIN; the drawn node adds 20 fF of
+* wiring, so T_MIN stays within 25 ns at ss_cold
+XCP VTP VIN sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+XCN VTN VIN sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 * RESET SWITCHES
 * 85 fF to VIN in < 1 ns
 XRP VTP RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,18 +78,31 @@ XDNN1 DNB SP2 DA VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.5
 XDNN2 DA DONEB DB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XDNN3 DB EV VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * CLOCK BUFFER
-* small load on the 200 ohm line
-XCK1 CKB CLK VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* small load on the 200 ohm line; wide pfet, CKB's rise ends the evaluation
+XCK1 CKB CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XCK2 CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCK3 CK CKB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCK4 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RESET MINIMUM
+* CKB's fall reaches the NOR3 about 1 ns late: with both nodes still high at a
+* CLK rise (tail off or starting) the reset would otherwise be a 0.1 ns runt
+XMD1 CD1 CKB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2 CD1 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD3 CD2 CD1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak long nfet: sets the delay; L 2, since the drawn CD2 doubles it
+XMD4 CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD5 CD3 CD2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* weak nfet: early trip
+XMD6 CD3 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD7 CKBD CD3 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD8 CKBD CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RESET LATCH
 * self-timed: reset from CLK rise until both detectors read high nodes
-* S: NOR3 of CKB and both detectors; wider pfets for the series stack
-XSP1 SA CKB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S: NOR3 of the delayed CKB and both detectors; wider pfets for the series stack
+XSP1 SA CKBD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP2 SB SN2 SA VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 S SP2 SB VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN1 S CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSN1 S CKBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSN2 S SN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSN3 S SP2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * EVB: NOR2 of S and EV; minimum size
@@ -100,52 +114,12 @@ XLN2 EVB EV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * wide pfets: EV drives both NAND3s
 XEP1 EA CKB VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XEP2 EV EVB EA VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XEN1 EV CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide nfet: clears EV and its drawn 19 fF within 0.2 ns of CLK's fall
+XEN1 EV CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XEN2 EV EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RSTB: NAND2 of CK and EVB; drives both reset pfets, 1 um each side
 XRP1 RSTB CK VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 RSTB EVB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN1 RSTB CK RA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN2 RA EVB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* WIRE LOADS
-* pair and mirror nets, 30 um met1
-Cw_TAIL TAIL VSS 6f
-Cw_DRP DRP VSS 6f
-Cw_DRN DRN VSS 6f
-* timing nodes, 25 um met1
-Cw_VTP VTP VSS 5f
-Cw_VTN VTN VSS 5f
-* logic nets, 10 um met1
-Cw_SP SP VSS 2f
-Cw_SN SN VSS 2f
-Cw_SPB SPB VSS 2f
-Cw_SNB SNB VSS 2f
-Cw_SP2 SP2 VSS 2f
-Cw_SN2 SN2 VSS 2f
-Cw_X X VSS 2f
-Cw_XA XA VSS 1f
-Cw_D1 D1 VSS 2f
-Cw_D2 D2 VSS 2f
-Cw_D3 D3 VSS 2f
-Cw_DONEB DONEB VSS 2f
-Cw_UPB UPB VSS 2f
-Cw_UA UA VSS 1f
-Cw_UB UB VSS 1f
-Cw_DA DA VSS 1f
-Cw_DB DB VSS 1f
-Cw_S S VSS 2f
-Cw_SA SA VSS 1f
-Cw_SB SB VSS 1f
-Cw_LA LA VSS 1f
-Cw_EVB EVB VSS 2f
-Cw_RA RA VSS 1f
-Cw_EA EA VSS 1f
-* clock and reset spines, 30 um met1
-Cw_CKB CKB VSS 3f
-Cw_CK CK VSS 3f
-Cw_RSTB RSTB VSS 6f
-Cw_EV EV VSS 5f
-* outputs to the cell edge, 10 um met1
-Cw_UP UP VSS 2f
-Cw_DNB DNB VSS 2f
 .ends

@@ -152,6 +152,54 @@ near "crossing of a rising line" [measure::zero_crossing {-2 -1 0 1 2} {-2.3 -1.
 fails "no crossing" {measure::zero_crossing {-1 1} {0.5 0.7}} "*never crosses*"
 fails "x not rising" {measure::zero_crossing {1 -1} {0.5 -0.7}} "*does not rise*"
 
+# LARGEST OF A TABLE, BOTH ORDERS
+near "largest first: value" [lindex [measure::largest {0 12.5 25 37.5} {9 2 4 1}] 1] 9 1e-12
+near "largest first: place" [lindex [measure::largest {0 12.5 25 37.5} {9 2 4 1}] 0] 0 1e-12
+near "largest last: value" [lindex [measure::largest {0 12.5 25 37.5} {1 2 4 9}] 1] 9 1e-12
+near "largest last: place" [lindex [measure::largest {0 12.5 25 37.5} {1 2 4 9}] 0] 37.5 1e-12
+near "largest of negatives" [lindex [measure::largest {0 1} {-3 -2}] 1] -2 1e-12
+fails "largest of one pair" {measure::largest {0} {1}} "*two or more*"
+fails "largest of unequal lists" {measure::largest {0 1 2} {1 2}} "*two or more*"
+fails "largest of a garbled value" {measure::largest {0 1} {1 2O}} "*not a pair of numbers*"
+
+# RINGING: 1 us windows; 3 us before the step within 0.1 mV, then from the
+# final value 1.2 V a dip of 10 mV and 3 mV past it; the last 2 us wander by 0.2 mV
+proc ringing_of {name} {
+    global cases
+    set w [measure::read_wave [file join $cases $name]]
+    return [measure::ringing [dict get $w t] [dict get $w v(vout)] 3e-6 9e-6 1e-6 9e-6 11e-6 0 3e-6]
+}
+lassign [ringing_of ring_dip.txt] first second floor
+near "ringing after a dip: first" [expr {1e3 * $first}] 10.0 1e-4
+near "ringing after a dip: second" [expr {1e3 * $second}] 3.0 1e-4
+near "ringing after a dip: floor" [expr {1e3 * $floor}] 0.2 1e-4
+lassign [ringing_of ring_peak.txt] first second floor
+near "ringing after a peak: first" [expr {1e3 * $first}] 10.0 1e-4
+near "ringing after a peak: second, of the other sign" [expr {1e3 * $second}] 3.0 1e-4
+lassign [ringing_of ring_none.txt] first second floor
+near "no ringing: second" [expr {1e3 * $second}] 0.0 1e-4
+lassign [ringing_of ring_lobes.txt] first second floor
+near "ringing: the first lobe, not a later wander" [expr {1e3 * $second}] 3.0 1e-4
+set w [measure::read_wave [file join $cases ring_late.txt]]
+lassign [measure::ringing [dict get $w t] [dict get $w v(vout)] 3e-6 17e-6 1e-6 17e-6 19e-6 0 3e-6] first second floor
+near "ringing: a late creep is no lobe" [expr {1e3 * $second}] 0.0 1e-4
+lassign [measure::ringing [dict get $w t] [dict get $w v(vout)] 1e-6 17e-6 1e-6 17e-6 19e-6 0 1e-6] first second floor
+near "ringing: the same creep within 6 times a later extreme" [expr {1e3 * $second}] 4.0 1e-4
+lassign [ringing_of ring_wander.txt] first second floor
+near "ringing: wander before the step sets the floor" [expr {1e3 * $floor}] 0.5 1e-4
+fails "no excursion above the floor" {ringing_of ring_flat.txt} "*no excursion above the floor*"
+
+# DAMPING AND PHASE MARGIN
+near "damping of a 0.3 ratio" [measure::damping 0.3] 0.357857 1e-6
+near "damping round trip at 0.42" [measure::damping [expr {exp(-acos(-1) * 0.42 / sqrt(1 - 0.42 ** 2))}]] 0.42 1e-9
+near "margin at damping 0.42" [measure::phase_margin 0.42] 44.9593 1e-3
+near "margin at damping 0.5" [measure::phase_margin 0.5] 51.8273 1e-3
+near "margin at damping 0.707" [measure::phase_margin [expr {1 / sqrt(2)}]] 65.5302 1e-3
+near "margin of a growing ring" [measure::phase_margin [measure::damping 2.0]] [expr {-[measure::phase_margin [measure::damping 0.5]]}] 1e-9
+fails "damping of a zero ratio" {measure::damping 0} "*not a positive number*"
+fails "damping of a garbled ratio" {measure::damping 0.3x} "*not a positive number*"
+fails "margin of a garbled damping" {measure::phase_margin abc} "*no number*"
+
 # WAVE FILES THAT MUST FAIL
 fails "missing wave" {measure::read_wave [file join $cases no_such_wave.txt]} "*no wave file*"
 fails "garbled value" {measure::read_wave [file join $cases garbled.txt]} "*no number*"
@@ -174,6 +222,7 @@ proc run_folder {name log waves} {
     }
     set post::waves {}
     set post::figures {}
+    set post::unmeasured {}
     return $dir
 }
 
@@ -195,12 +244,98 @@ dict set post::figures dm 0.4
 dict set post::figures dp -0.2
 near "crossing of figures" [post::evaluate $dir crossing {-1 dm 1 dp}] [expr {1.0 / 3}] 1e-12
 
+# worst over phases through a run log: 200 mV at 0 ns, 240 mV at 12.5 ns
+set dir [run_folder phases step_phases_requests.txt step_phases.txt]
+post::run $dir
+near "undershoot at the first phase" [post::figure undershoot_at0ns_mv] 200.0 1e-6
+near "undershoot at the second phase" [post::figure undershoot_at12p5ns_mv] 240.0 1e-6
+near "worst undershoot over the phases" [post::figure undershoot_mv] 240.0 1e-6
+near "phase of the worst undershoot" [post::figure undershoot_phase_ns] 12.5 1e-12
+near "worst, larger one first" [post::evaluate $dir worst_of {12.5 undershoot_at12p5ns_mv 0 undershoot_at0ns_mv}] 240.0 1e-6
+near "phase, larger one first" [post::evaluate $dir worst_at {12.5 undershoot_at12p5ns_mv 0 undershoot_at0ns_mv}] 12.5 1e-12
+fails "worst of an odd list" {post::evaluate $dir worst_of {0 undershoot_at0ns_mv 12.5}} "*pairs*"
+fails "worst of an unknown figure" {post::evaluate $dir worst_of {0 undershoot_at0ns_mv 12.5 nothing_mv}} "*used before*"
+
+# signed and unsigned difference: VOUT 3 mV below VREF over 1 to 2 us
+set dir [run_folder signed step_requests.txt {step.txt error_signed.txt}]
+near "signed difference, low" [post::evaluate $dir diff_mv {error_signed.txt v(vout) v(vref) 1e-6 2e-6}] -3.0 1e-9
+near "signed difference, reversed" [post::evaluate $dir diff_mv {error_signed.txt v(vref) v(vout) 1e-6 2e-6}] 3.0 1e-9
+near "signed difference, high" [post::evaluate $dir diff_mv {error_signed.txt v(vout) v(vref) 0 1e-6}] 6.0 1e-9
+near "unsigned difference, low" [post::evaluate $dir absdiff_mv {error_signed.txt v(vout) v(vref) 1e-6 2e-6}] 3.0 1e-9
+fails "signed difference, missing column" {post::evaluate $dir diff_mv {error_signed.txt v(vout) v(vg) 1e-6 2e-6}} "*no column*"
+
+# ringing through a run log: ratio 0.3, floor 0.2 mV
+set dir [run_folder ringing step_requests.txt {step.txt ring_dip.txt ring_peak.txt}]
+set args {3e-6 9e-6 1e-6 9e-6 11e-6 0 3e-6}
+near "ring ratio after a dip" [post::evaluate $dir ring_ratio [list ring_dip.txt v(vout) {*}$args]] 0.3 1e-5
+near "ring ratio after a peak" [post::evaluate $dir ring_ratio [list ring_peak.txt v(vout) {*}$args]] 0.3 1e-5
+near "largest ratio the floor allows" [post::evaluate $dir ring_ratio_max [list ring_dip.txt v(vout) {*}$args]] 0.32 1e-5
+near "dip in mV" [post::evaluate $dir ring_first_mv [list ring_dip.txt v(vout) {*}$args]] 10.0 1e-4
+near "floor in mV" [post::evaluate $dir ring_floor_mv [list ring_dip.txt v(vout) {*}$args]] 0.2 1e-4
+dict set post::figures ratio 0.3
+near "damping figure" [post::evaluate $dir damping {ratio}] 0.357857 1e-6
+fails "ring ratio, missing wave" {post::evaluate $dir ring_ratio [list ring_gone.txt v(vout) {*}$args]} "*no wave file*"
+
+# no overshoot: ratio, damping and margin not measured, bounds from the floor
+set dir [run_folder noring ring_none_requests.txt ring_none.txt]
+post::run $dir
+near "no overshoot: dip" [post::figure dip_mv] 10.0 1e-4
+near "no overshoot: largest ratio" [post::figure ratio_max] 0.02 1e-5
+near "no overshoot: damping bound" [post::figure damping_min] 0.779703 1e-5
+near "no overshoot: margin bound" [post::figure pm_min_deg] 68.9978 1e-3
+fails "no overshoot: no ratio" {post::figure overshoot_ratio} "*used before*"
+fails "no overshoot: no margin" {post::figure pm_deg} "*used before*"
+
 fails "empty run log" {post::run [run_folder empty no_requests.txt {}]} "*asks for no measurement*"
 fails "unknown kind" {post::run [run_folder unknown unknown_request.txt step.txt]} "*unknown measurement*"
 fails "figure used first" {post::evaluate $scratch difference {nothing fa 1}} "*used before*"
 fails "wrong argument count" {post::evaluate $scratch dip_mv {step.txt v(vout) 0}} "*takes 5 arguments*"
 fails "no run log" {post::run [file join $scratch nowhere]} "*no run.log*"
 fails "wave outside the folder" {post::evaluate $scratch mean_v {../step.txt v(vout) 0 1e-6}} "*run folder*"
+
+# MISMATCH RECORD
+# A case folder holds values.txt and a CORNER_sample_N.txt a sample; they
+# become the run's spec/values.csv and spec/error/CORNER_sample_N/post.log.
+source [file join $root tools mc.tcl]
+
+proc mc_run {name} {
+    global cases scratch
+    set dir [file join $scratch mc $name]
+    file delete -force $dir
+    file mkdir [file join $dir spec error]
+    foreach path [glob -directory [file join $cases $name] *.txt] {
+        set base [file rootname [file tail $path]]
+        if {$base eq "values"} {
+            file copy $path [file join $dir spec values.csv]
+        } else {
+            file mkdir [file join $dir spec error $base]
+            file copy $path [file join $dir spec error $base post.log]
+        }
+    }
+    return $dir
+}
+
+# tt: -3, +1, +2 (worst first, negative); ff_cold: -1, +2, +7.5 (worst last)
+set run [mc::read_run [mc_run mc]]
+lassign [mc::statistics [dict get $run tt]] n mean sigma worst where
+near "mismatch tt: count" $n 3 0
+near "mismatch tt: mean" $mean 0.0 1e-12
+near "mismatch tt: sigma" $sigma [expr {sqrt(7.0)}] 1e-12
+near "mismatch tt: worst keeps its sign" $worst -3.0 1e-12
+near "mismatch tt: worst sample" $where 1 0
+lassign [mc::statistics [dict get $run ff_cold]] n mean sigma worst where
+near "mismatch ff_cold: mean" $mean [expr {8.5 / 3}] 1e-12
+near "mismatch ff_cold: sigma" $sigma [expr {sqrt(((-1 - 8.5 / 3) ** 2 + (2 - 8.5 / 3) ** 2 + (7.5 - 8.5 / 3) ** 2) / 2)}] 1e-12
+near "mismatch ff_cold: worst" $worst 7.5 1e-12
+near "mismatch ff_cold: worst sample" $where 3 0
+near "mismatch: a reversed order keeps the worst" [lindex [mc::statistics {{3 7.5} {2 2} {1 -1}}] 3] 7.5 1e-12
+near "mismatch: table row" [string first "| tt | 3 | +0.00 | 2.65 | -3.00 | 1 |" [mc::table $run]] 0 1e9
+fails "mismatch: one sample has no sigma" {mc::statistics {{1 2.0}}} "*two or more*"
+fails "mismatch: garbled signed figure" {mc::read_run [mc_run mc_garbled]} "*no number*"
+fails "mismatch: a sample without its log" {mc::read_run [mc_run mc_missing]} "*no file*"
+fails "mismatch: sign and magnitude disagree" {mc::read_run [mc_run mc_sign]} "*disagrees*"
+fails "mismatch: no run" {mc::read_run [file join $scratch mc nowhere]} "*no file*"
+fails "mismatch: no error rows" {mc::read_run [mc_run mc] load_reg} "*no row*"
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

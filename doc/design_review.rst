@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading only, against the specification's
+requirements. Each finding was worked as a concrete failing case, fixed in the plan and given a
+test or run. Two later reviews followed: one of the VDTC's self-timed reset, which replaced the
+planned reset through the CLK-low half (DR10, DR11), and a second reading of the plan and the
+specification (SR1, SR2). Nothing was simulated in any review; the figures below come from the
+runs named under the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 24 10 22 17 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Figure
+   * - DR1 dead zone of several mV
+     - A pulse needs 0.4-1 ns to pass the detectors, gates and the CP switch, so errors of
+       2-5 mV give no pulse and the loop rests at the edge of the dead zone.
+     - breaks the error row
+     - UP and DNB both run an overlap past the second crossing, as a PLL phase detector's
+       reset delay; CP up/down matched.
+     - core bench at +-0.5, +-1, +-2, +-20 mV; error row
+     - @DR1@
+   * - DR2 a switched CP source disturbs the VDTC tail through a shared bias line
+     - A 3-10 fC kick on a shared NB line cuts I_SS mid-conversion and shows as a 3-7 mV
+       offset.
+     - offset
+     - The VDTC tail has its own bias leg PT, decoupled with 1 pF; no switched source shares
+       it.
+     - core bench with the real bias and CP as load
+     - @DR2@
+   * - DR3 skewed inverters cannot trip at VIN - 0.5 V
+     - With 4 uA and 125 fF, T_MIN reaches 47-58 ns, past the 50 ns window.
+     - no pulses at lock
+     - Detectors at the pfet_01v8 threshold, I_SS 8 uA, C_T about 85 fF.
+     - core bench prints t_min_ns at every corner
+     - @DR3@
+   * - DR4 no headroom for an nfet VDTC pair at VREF 1.0 V, ss_cold
+     - Followers leave 0.45 V; an nfet pair and its tail need more, so I_SS collapses.
+     - no pulses at low VREF
+     - Folded input: a pfet_01v8_lvt pair with its tail from VIN, nfet mirrors to the timing
+       nodes.
+     - core bench at VREF 1.0 and 1.3 V; function rows at both VREF ends, every corner
+     - @DR4@
+   * - DR5 slew 3x optimistic
+     - A cold start moves 15-21 pC and took 8-19 us; a 12 us function bench could not settle.
+     - function and start-up rows
+     - K_PRE K_VDTC lowered and I_CP raised to 10 uA at the same crossover; function bench
+       30 us.
+     - function and startup rows; the startup bench prints the settling time
+     - @DR5@
+   * - DR6 a locally fitted pass device breaks the model's 20 % agreement
+     - A gm fitted at 1 mA predicts 500-650 mV of undershoot, one at 10 mA 150-160 mV,
+       against about 245 mV.
+     - model agreement goal
+     - One large-signal table I(VSG, VSD) and C_gate(VSG) from a DC sweep of revdtc_pass;
+       load edges at the same clock phases as the step bench.
+     - goal model_agreement_pct
+     - The model is not built yet (signoff/pending). @DR6@
+   * - DR7 phase margin by breaking the loop means nothing
+     - With the CP integrator open the residual error drifts VG and moves the output pole 6x.
+     - phase-margin rows
+     - Middlebrook series injection inside the closed model loop, charge delivered as
+       Q = I_CP T.
+     - rows pm_light, pm_heavy; the model's unit test against the closed form
+     - The model is not built yet (signoff/pending).
+   * - DR8 an error bench started at lock hides the dead zone and leakage
+     - From VOUT = VREF a sample inside the dead zone never pulses.
+     - error row reads low
+     - Each sample starts with VG at its 1 mA value and VOUT = VREF + 15 mV, then 3 us before
+       a 1 us average.
+     - error row, 20 samples at each corner; ``make mc``, 200 samples
+     - @DR8@
+   * - DR9 supply rejection at 100 kHz is 10-13 dB by construction
+     - Cc holds VSG, so VOUT follows VIN until the loop acts; rejection is about |1 + T|.
+     - stretch row unmet
+     - None now: a feed-forward from VIN to VG is the later option.
+     - psrr bench at every corner (stretch)
+     - @DR9@
+   * - DR10 a runt reset when both detectors read high at a CLK rise
+     - With each mirror current under about 0.84 uA for a whole period neither node crosses,
+       so S rises straight from CKB and RSTB gets a 0.1-0.2 ns runt; evaluation starts from
+       the old node voltages. Only while the tail is off or starting.
+     - latent, at start-up
+     - CKB reaches the reset NOR3 through a four-inverter delay with a weak long nfet, so the
+       reset lasts at least about 1.5 ns.
+     - vdtc bench with the tail starved (IBIAS 0.1 uA): shortest reset and both node voltages
+       at each CLK rise
+     - @DR10@
+   * - DR11 the reset's end kicks the pair's drains
+     - The mirror outputs leave triode at the start of evaluation and land about 33 fC on each
+       of DRP and DRN; K_VDTC drops about 20 % and its mismatch adds about 0.3 mV.
+     - budget
+     - None needed in the circuit; DRP/DRN and VTP/VTN are drawn as mirror images, since a
+       layout asymmetry turns the kick into offset.
+     - core bench on the extracted core (offset and K_VDTC against the schematic)
+     - @DR11@
+   * - SR1 the preprocessing stage adds a slow pole at low VREF
+     - At VREF 1.0 V, ss_cold, the stage runs at about 0.2 uA and its output pole falls near
+       the loop's crossover, which the loop budget and the model leave out.
+     - phase margin at low VREF
+     - @SR1FIX@
+     - small-load-step bench (loopstep) at VREF 1.0 and 1.3 V, 0.1 and 20 mA, every corner:
+       rows damping_light and damping_heavy of signoff/loop.toml; the model's part stays in
+       the pending row ``model``
+     - @SR1@
+   * - SR2 one clock phase can hide about 40 mV of undershoot or overshoot
+     - A load step is not synchronous with CLK; a UP pulse that starts inside the edge, or
+       one that starts only after it, moves the peak by tens of mV.
+     - undershoot and overshoot rows
+     - The step bench launches both load edges at eight phases over one clock period and
+       reports the worst of each figure with its phase.
+     - step bench, rows undershoot, overshoot, settle_up, settle_down
+     - @SR2@

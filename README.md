@@ -50,8 +50,8 @@ Typical figures from the same run: undershoot 200 mV, overshoot 189 mV, load reg
 --at vref=V`, 2026-12-21) gives the preprocessing stage and VDTC together a gain of 0.12 to
 0.26 ns of pulse-width difference per mV of output error, a first crossing 12.7 to 22.7 ns
 after the clock edge, and the right pulse sign at +-0.5 mV at every corner and VREF. The
-waveforms of the typical function and step benches are in `docs/function_tt.png` and
-`docs/step_tt.png` (made by `make plots`).
+waveforms of the typical function and step benches are in `doc/function_tt.png` and
+`doc/step_tt.png` (made by `make plots`).
 
 Every figure above is from transistor-level schematics with estimated wire loads; nothing is
 drawn or extracted yet, and the model rows wait for the model. The open items, each with its
@@ -64,7 +64,7 @@ reason, are in `signoff/pending`, which `make test` prints.
 | `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv` |
 | `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 | `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
-| `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `docs/` |
+| `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `doc/` |
 
 `make test` is the test command that CI runs (`.ci/run`). The whole sign-off took 8 to 9
 minutes on 8 cores in the runs of 2026-12-21 (476-554 s, as `make test` prints it).
@@ -111,7 +111,7 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 | `benches/` | plain ngspice decks, one a bench; `measure.tcl` and `post.tcl`, the measurements every bench uses |
 | `signoff/` | `revdtc.toml`, the locked `revdtc.limits.toml` copy, `pending` |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `docs/` | `review.md` (the plan's review findings and their tests), `blocks.md` (block figures), `design-notes.md`, two plots |
+| `doc/` | `review.md` (the plan's review findings and their tests), `blocks.md` (block figures), `design-notes.md`, two plots |
 | `tools/` | the Tcl behind the make targets |
 
 ## Known issues
@@ -128,7 +128,7 @@ Dated 2026-12-21.
 - The undershoot is 242 mV at ss_hot against the 200 mV stretch row (the binding 300 mV holds).
 - The VDTC draws 14-18 uA against its 12 uA block budget, because the folded mirrors also
   carry the timing-node recharge. The ground current is still 23.5 uA against 40 uA. Block
-  figures, with the runs that made them, are in `docs/blocks.md`.
+  figures, with the runs that made them, are in `doc/blocks.md`.
 - At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output settles
   into the VDTC pair in 291 ns (a pole near 2.5 MHz). The function row holds there (0.20 mV),
   but the model's phase margin should be checked at that point.

@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix.
   resistance rises to about 150 kohm.** Cause: 1.0 V is below the follower
   threshold with body effect plus the diode threshold at -40 C, so both devices
   sit in weak inversion whatever the sizing. Into the VDTC pair's gates the
-  output then settles to 1 % in 291 ns, a pole near 2.5 MHz (docs/blocks.md).
+  output then settles to 1 % in 291 ns, a pole near 2.5 MHz (doc/blocks.md).
   Open; the function row holds there (0.20 mV), and the model's phase margin
   must be checked at that point.
 - **The output resistance first read 4.6 kohm instead of 11 kohm.** Cause: the
@@ -84,8 +84,65 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The VDTC's reset no longer follows the plan.** The plan held both timing
   nodes at VIN through the CLK-low half; the design recharges them in a
   self-timed pulse after each CLK rise (about 2.3 ns at tt), and UP and DNB stay
-  idle while CLK is low. This change of the architecture has not had the plan's
-  review yet (signoff/pending).
+  idle while CLK is low. The change had its own review (design_review.rst,
+  DR10 and DR11).
+- **With the tail starved the reset shrank to a 0.29 ns runt.** With IBIAS at
+  0.1 uA neither node crosses within a period, so both detectors still read
+  high nodes at the CLK rise and S rose straight from CKB. The nodes then
+  started each evaluation from where they were, 1.51, 1.19, 1.08 and 1.03 V at
+  four successive rises. Fix: CKB reaches the NOR3 through a four-inverter
+  delay with a weak long nfet, so the reset lasts at least 1.49 ns and the nodes
+  return to VIN every cycle (vdtc bench, tt, starved run before and after,
+  2026-12-21). The delay's slow edge adds about 0.6 uA of crowbar current.
+  Once drawn, the delay doubled (3.8 ns at ss_cold), so its nfet went from
+  L 4 to L 2 (see Layout).
+
+## Layout
+
+The drawn wiring of the VDTC came out at about five times the schematic's
+estimates (468 fF against 92 fF on the estimated nets), which set most of what
+follows. Block figures before and after are in blocks.md.
+
+- **Extracted, UP stayed high about 1 ns past the CLK fall at ss_cold and
+  ss_hot (1.69 V on UP 1 ns after the fall, at +-100 mV).** Cause: the minimum
+  nfet XEN1 cleared EV and its 19 fF of drawn wiring in 0.39 ns, behind a
+  minimum clock-buffer pfet. Fix: XEN1 and XCK1 W 1.5 um; UP is then below
+  5 mV 1 ns after the fall at every corner.
+- **Extracted, T_MIN reached 28.7 ns at ss_cold against the 25 ns budget.**
+  Cause: 20 fF of drawn wiring on each timing node (5 fF estimated), and the
+  reset-minimum delay, whose CD2 node doubled its delay to 3.8 ns and so
+  outlasted the normal reset. Fix: timing capacitors 4.2 um instead of 5 um
+  square (39 fF instead of 54 fF), and the delay's weak nfet L 2 instead of 4:
+  24.2 ns at ss_cold.
+- **The extracted regulator simulated 2.6 times slower than the schematic**
+  (5.2 against 2.0 CPU minutes for the 30 us function bench at tt). Cause: the
+  input pair drawn as 66 fingers of 9.38 um, each an instance in the flat
+  extraction. Fix: @PAIRFIX@
+- **Magic DRC errors at the four corners of the pre stage's guard ring
+  (mcon.1, mcon.2, met1.1).** Cause: with full via coverage the contact strips
+  of two sides meet at a corner. Fix: 90 % coverage, and the metal-1 ring
+  closed with four plain rectangles.
+- **A procedure named `port` in a layout script hid Magic's own command.** Fix:
+  renamed.
+- **Extracted VDTC offset -0.67 mV against -0.07 mV on the schematic.** Cause:
+  the VTP track ran 2.7 um from the pair's VINN line (0.98 fF, with nothing
+  matching it on VINP), so each fall of VTP kicked VINN through its source
+  resistance. Fix: VSS shields outside the VTP and VTN tracks: -0.05 mV.
+- **VTP/VTN wiring of 47 fF each.** Cause: tracks across the whole mirror row,
+  0.3 um from DRP and VSS. Fix: mirror order DP DN OP ON ON OP DN DP, VSS
+  between DRP and VTP, 0.9 um spacing: 20 fF.
+- **DRP/DRN 92 fF and TAIL 101 fF of wiring.** Cause: contacts over the full
+  height of the pair's fingers. Fix: contacts over the middle 45 %: 68 and
+  56 fF.
+- **Logic nets up to 90 um long (EVB, EV, CKBD).** Fix: the logic placed in
+  signal order, longest net 56 um, logic wiring 280 to 240 fF.
+- **Design-rule faults met while drawing the VDTC, each fixed in the script:**
+  an n-gate via stack 0.115 um from the source metal (m1.2), unused gate pads
+  under the metal-1 minimum area (m1.6), metal-2 notches between via pads on one
+  channel track (m2.2), abutted MIM capacitors (m4.2, capm.2b_a, capm.11), port
+  labels on vias that Magic moved (LVS: port VSS has no label), and a dummy-gate
+  strap that no longer reached its column once the contacts were shortened
+  (LVS: an extra pfet, TAIL split).
 
 ## Bias and charge pump
 
@@ -103,7 +160,7 @@ Each entry is a failure met while designing, with its cause and the fix.
   the pump's area, in moderate inversion, and NB chained through a pfet copy of
   the PB stack. Fix: the reference is a unit of the sink stack, PB is mirrored
   once from it, and the units run in strong inversion at about 1 um2 each:
-  9.1 % sigma over 30 samples at tt (docs/blocks.md).
+  9.1 % sigma over 30 samples at tt (doc/blocks.md).
 - **A single L 30 nfet has no model.** Fix: two L 15 devices in series for the
   NC diode.
 - **Bleeder currents on the switched stack nodes doubled the net-charge

@@ -1,0 +1,237 @@
+# Block figures
+
+Each block has its own bench, loaded by its next stage. The tables give the figures of the
+current schematics at the five corners. No row of the specification judges them; they back the
+budgets of the architecture and the notes in design-notes.md.
+
+Runs: `signoff sim signoff/revdtc.toml BENCH --corner C` (the preprocessing stage with
+`--at vref=1.0,1.2,1.3`), 2026-12-21, one run a bench and corner. Mismatch figures come from
+the same command with `--samples N` at tt, as named.
+
+## Bias (bench bias)
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias current from VIN, reference included (uA) | 3.52 | 3.51 | 3.51 | 3.55 | 3.53 |
+| VDTC tail replica current (uA) | 7.94 | 7.90 | 7.93 | 7.95 | 7.97 |
+| start-up from a 1 us VIN ramp (us) | 5.58 | 5.57 | 6.99 | 4.39 | 5.75 |
+
+Budget: 4 uA. Start-up is the time at which every line is within 10 mV of its final value, the
+average over 18-20 us. The start-up row is from a rerun of 2026-12-21 with the bench lengthened
+from 8 to 20 us, since NC, the slowest line, was still 9 mV from its final value at 8 us when hot
+(the 8 us bench read 5.32, 5.28, 5.74, 4.38 and 5.48 us).
+
+## Preprocessing stage (bench pre)
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| VINP at VREF 1.0 / 1.2 / 1.3 V (V) | 0.543 / 0.670 / 0.739 | 0.516 / 0.632 / 0.697 | 0.565 / 0.694 / 0.764 | 0.526 / 0.649 / 0.717 | 0.580 / 0.714 / 0.786 |
+| K_PRE at VREF 1.2 V | 0.674 | 0.623 | 0.681 | 0.659 | 0.703 |
+| current at VREF 1.0 / 1.2 / 1.3 V (uA) | 1.24 / 4.88 / 7.98 | 0.23 / 2.08 / 4.44 | 1.83 / 5.33 / 7.98 | 0.72 / 4.35 / 8.01 | 3.29 / 8.15 / 11.6 |
+| output resistance at VREF 1.0 / 1.2 V (kohm) | 37 / 11.5 | 150 / 20.3 | 32 / 12.6 | 51 / 10.8 | 19 / 8.8 |
+| 1 % settling into the VDTC pair at VREF 1.0 / 1.2 V (ns) | 77 / 27 | 291 / 48 | 69 / 30 | 100 / 25 | 41 / 20 |
+
+Budget: 6 uA at VREF 1.2 V, tt. Offset referred to the input, 10 samples at tt: sigma 1.00 mV
+(budget 1.2 mV).
+
+## VDTC (bench vdtc, inputs at 0.6 V)
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| first crossing after the clock edge (ns) | 16.1 | 21.8 | 17.0 | 15.1 | 12.4 |
+| overlap at zero input, UP / DN (ns) | 1.46 / 1.49 | 2.06 / 2.10 | 2.26 / 2.28 | 0.92 / 0.95 | 1.14 / 1.16 |
+| VIN - VSW of the detectors (V) | 0.97 | 1.10 | 0.83 | 1.08 | 0.83 |
+| tail VSD (V) | 0.77 | 0.42 | 0.67 | 0.89 | 1.14 |
+| supply current (uA) | 15.0 | 14.3 | 14.9 | 15.3 | 17.5 |
+
+Budgets: first crossing 25 ns, supply 12 uA (missed, see design-notes.md). Offset at the VDTC
+input, 10 samples at tt (`--at full=0`, which runs 0 and +-2 mV only): sigma 0.90 mV.
+
+## Charge pump (bench cp, with its bias, into the pass cell)
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| up / down current at VG 0.9 V (uA) | 9.61 / 9.65 | 9.04 / 9.33 | 9.33 / 9.74 | 9.75 / 9.46 | 9.76 / 9.84 |
+| worst up/down mismatch, VG 0.3 V to VIN - 0.3 V (%) | 1.1 | 3.5 | 5.6 | 4.1 | 2.2 |
+| worst net charge a cycle, same VG range (fC) | 2.39 | 1.14 | 4.24 | 1.46 | 2.73 |
+| current at 0.15 V from its rail, up / down (% of nominal) | 85 / 84 | 93 / 89 | 78 / 78 | 92 / 90 | 79 / 80 |
+| average supply current (uA) | 0.17 | 0.16 | 0.18 | 0.16 | 0.19 |
+
+Budgets: mismatch 10 %, net charge 2 fC (missed at tt, ss_hot and ff_hot), 5 uA. Random up/down
+mismatch, 30 samples at tt: sigma 9.1 % (middle VG copy).
+
+## Pass cell (bench pass, VOUT held at 1.2 V)
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| VG for 20 mA (V) | 0.758 | 0.382 | 0.616 | 0.928 | 1.191 |
+| leakage at VSG 0.15 V (uA) | 0.13 | 0.0001 | 1.73 | 0.009 | 44.7 |
+| VSG change from 1 to 10 mA (mV) | 201 | 170 | 240 | 170 | 248 |
+| Cc (pF) | 8.12 | 9.14 | 9.14 | 7.16 | 7.16 |
+| Cc / (Cc + C_gate) at 10 mA | 0.859 | 0.870 | 0.875 | 0.840 | 0.843 |
+
+Limits of the architecture: 20 mA with VG at 0.15 V or more at ss_hot, under 100 uA of leakage
+at ff_hot, coupling 0.8 or more.
+
+## Crossings of the ranges
+
+Each block's bench was also run once, outside CI, at the crossings that the ranges allow. Supply
+against temperature: slow and cold at 1.62 V (ss_cold_1v62, the locked ss_cold corner itself),
+fast and hot at 1.62 V (ff_hot_1v62), slow and hot at 1.98 V (ss_hot_1v98). Passives against
+transistors: ss with low resistors and capacitors and ff with high ones, each at both ends of the
+temperature range and at its own supply (ss_cold_rclow, ss_hot_rclow, ff_cold_rchigh,
+ff_hot_rchigh). The preprocessing stage holds no kit resistor or capacitor, so its passive
+crossings repeat its transistor corners.
+
+Run: `make crossings` (tools/crossings.tcl: `signoff sim tools/crossings.toml BENCH --corner C`,
+the preprocessing stage with `--at vref=1.0,1.2,1.3`), 2026-12-21, on the schematics of that day,
+in which the preprocessing stage and the VDTC no longer carry their wire loads. The script writes
+build/crossings/table.md, from which these tables are copied.
+
+### Bias (bench bias)
+
+| figure | ss_cold_1v62 | ff_hot_1v62 | ss_hot_1v98 | ss_cold_rclow | ss_hot_rclow | ff_cold_rchigh | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| bias current from VIN, reference included (uA) | 3.51 | 3.53 | 3.51 | 3.51 | 3.5 | 3.55 | 3.53 |
+| VDTC tail replica current (uA) | 7.91 | 7.94 | 7.97 | 7.91 | 7.93 | 7.95 | 7.97 |
+| start-up from a 1 us VIN ramp (us) | 5.57 | 5.12 | 7.9 | 4.71 | 5.95 | 5.41 | 7.15 |
+
+### Preprocessing stage (bench pre)
+
+| figure | ss_cold_1v62 | ff_hot_1v62 | ss_hot_1v98 | ss_cold_rclow | ss_hot_rclow | ff_cold_rchigh | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| VINP at VREF 1.0 V (V) | 0.516 | 0.578 | 0.567 | 0.516 | 0.565 | 0.525 | 0.58 |
+| VINP at VREF 1.2 V (V) | 0.632 | 0.712 | 0.696 | 0.632 | 0.694 | 0.649 | 0.714 |
+| VINP at VREF 1.3 V (V) | 0.697 | 0.784 | 0.766 | 0.697 | 0.764 | 0.717 | 0.786 |
+| K_PRE at VREF 1.0 V | 0.533 | 0.637 | 0.605 | 0.533 | 0.603 | 0.57 | 0.638 |
+| K_PRE at VREF 1.2 V | 0.623 | 0.702 | 0.682 | 0.623 | 0.681 | 0.659 | 0.703 |
+| current at VREF 1.0 V (uA) | 0.227 | 3.23 | 1.86 | 0.227 | 1.83 | 0.72 | 3.29 |
+| current at VREF 1.2 V (uA) | 2.08 | 8.06 | 5.41 | 2.08 | 5.33 | 4.35 | 8.15 |
+| current at VREF 1.3 V (uA) | 4.44 | 11.5 | 8.07 | 4.44 | 7.98 | 8.01 | 11.6 |
+| output resistance at VREF 1.0 V (kohm) | 150 | 19.1 | 31.1 | 150 | 31.6 | 50.9 | 18.9 |
+| output resistance at VREF 1.2 V (kohm) | 20.3 | 8.83 | 12.5 | 20.3 | 12.6 | 10.8 | 8.78 |
+| 1 % settling into the VDTC pair at VREF 1.0 V (ns) | 287 | 42.3 | 64.2 | 287 | 68.1 | 99.1 | 40.2 |
+| 1 % settling into the VDTC pair at VREF 1.2 V (ns) | 47.1 | 21.1 | 28.6 | 47.1 | 30 | 24.6 | 20.3 |
+
+### VDTC (bench vdtc, inputs at 0.6 V)
+
+| figure | ss_cold_1v62 | ff_hot_1v62 | ss_hot_1v98 | ss_cold_rclow | ss_hot_rclow | ff_cold_rchigh | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| first crossing after the clock edge (ns) | 19.3 | 10.9 | 14.7 | 15.7 | 12.4 | 16.7 | 13.4 |
+| gain (ns/mV) | 0.351 | 0.111 | 0.199 | 0.276 | 0.141 | 0.303 | 0.176 |
+| overlap at zero input, UP (ns) | 1.58 | 1.16 | 1.28 | 1.58 | 1.74 | 0.719 | 0.9 |
+| overlap at zero input, DN (ns) | 1.62 | 1.18 | 1.3 | 1.62 | 1.74 | 0.734 | 0.9 |
+| sign of UP - DN at +0.5 mV | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| sign of UP - DN at -0.5 mV | -1 | -1 | -1 | -1 | -1 | -1 | -1 |
+| VIN - VSW of the detectors (V) | 1.09 | 0.783 | 0.858 | 1.1 | 0.835 | 1.06 | 0.811 |
+| tail VSD (V) | 0.424 | 0.823 | 0.98 | 0.424 | 0.671 | 0.891 | 1.14 |
+| supply current (uA) | 13.7 | 14.3 | 15.9 | 13.1 | 13.6 | 15.2 | 17.5 |
+| UP while idle, highest (V) | 0.000551 | 0.000661 | 0.00129 | 0.000673 | 0.000397 | 0.000764 | 0.00089 |
+| DNB while idle, lowest (V) | 1.59 | 1.6 | 1.82 | 1.49 | 1.6 | 1.93 | 1.95 |
+| reset with the tail starved, shortest (ns) | 1.78 | 1.26 | 1.38 | 1.78 | 1.9 | 0.798 | 0.938 |
+
+### Charge pump (bench cp, with its bias, into the pass cell)
+
+| figure | ss_cold_1v62 | ff_hot_1v62 | ss_hot_1v98 | ss_cold_rclow | ss_hot_rclow | ff_cold_rchigh | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| up current at VG 0.9 V (uA) | 9.04 | 9.64 | 9.56 | 8.97 | 9.32 | 9.73 | 9.73 |
+| down current at VG 0.9 V (uA) | 9.33 | 10 | 9.66 | 9.36 | 9.77 | 9.46 | 9.84 |
+| worst up/down mismatch, VG 0.3 V to VIN - 0.3 V (%) | 3.53 | 4.91 | 2.82 | 4.53 | 5.97 | 3.79 | 2.36 |
+| worst net charge a cycle, same VG range (fC) | 1.14 | 2.86 | 4.09 | 1.18 | 4.13 | 1.42 | 2.82 |
+| up current at VG 0.15 V (% of nominal) | 93.1 | 79.5 | 77.2 | 93.5 | 78.3 | 91.9 | 79.2 |
+| down current at VIN - 0.15 V (% of nominal) | 88.5 | 79.3 | 78.1 | 88.4 | 77.4 | 89.8 | 80 |
+| average supply current (uA) | 0.156 | 0.182 | 0.183 | 0.155 | 0.178 | 0.158 | 0.188 |
+
+### Pass cell (bench pass, VOUT held at 1.2 V)
+
+| figure | ss_cold_1v62 | ff_hot_1v62 | ss_hot_1v98 | ss_cold_rclow | ss_hot_rclow | ff_cold_rchigh | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| VG for 20 mA (V) | 0.382 | 0.763 | 1.02 | 0.382 | 0.616 | 0.928 | 1.19 |
+| leakage at VSG 0.15 V (uA) | 0.000104 | 21.6 | 2.82 | 0.000104 | 1.73 | 0.00864 | 44.7 |
+| VSG change from 1 to 10 mA (mV) | 170 | 249 | 236 | 170 | 240 | 170 | 248 |
+| Cc (pF) | 9.14 | 7.16 | 9.14 | 7.16 | 7.16 | 9.14 | 9.14 |
+| Cc / (Cc + C_gate) at 10 mA | 0.87 | 0.843 | 0.875 | 0.842 | 0.847 | 0.868 | 0.872 |
+
+Against the architecture's budgets and limits:
+
+- Bias: 3.50-3.55 uA against 4 uA. Start-up takes up to 7.9 us (ss_hot_1v98) and 7.15 us
+  (ff_hot_rchigh), against 7.0 us at ss_hot; NC is the last line to settle.
+- Preprocessing stage: K_PRE at VREF 1.2 V is 0.623-0.703, just above the planned 0.7 at
+  ff_hot_1v62 and ff_hot_rchigh, as at ff_hot. At VREF 1.2 V it draws up to 8.15 uA (the 6 uA
+  budget is typical). At VREF 1.0 V and ss_cold it runs at 0.227 uA and settles in 287 ns, as at
+  the ss_cold corner.
+- VDTC: the first crossing (10.9-19.3 ns) is within 25 ns, the tail keeps 0.424 V or more, and the
+  pulse has the right sign at +-0.5 mV at every crossing. The supply current, 13.1-17.5 uA, misses
+  the 12 uA budget, as at the corners. The gain falls to 0.111 ns/mV at ff_hot_1v62 (0.3 ns/mV
+  planned), so that K_PRE K_VDTC is about 0.078 ns/mV at VREF 1.2 V, against 0.12-0.26 ns/mV
+  from the core bench at the corners. The error per fC of net pump charge then rises from the
+  budget's 0.5 mV to about 1.4 mV, and the pump's 2.86 fC at that crossing would stand for about
+  4 mV of systematic error, over the 3 mV systematic budget. The error bench, run there without mismatch (near
+  lock, 1 mA), reads 1.96, 0.92 and 0.34 mV at VREF 1.0, 1.2 and 1.3 V, and 1.05, 1.01 and
+  0.21 mV at ss_hot_1v98, since the pump's net charge at the 1 mA gate voltage is below its worst.
+- Charge pump: up/down mismatch 2.4-6.0 % (10 %), within 150 mV of either rail at 77-94 % of its
+  current, 0.16-0.19 uA of supply (5 uA). The net charge a cycle misses the 2 fC budget at the hot
+  crossings: 4.09 fC (ss_hot_1v98), 4.13 fC (ss_hot_rclow), 2.86 fC (ff_hot_1v62) and 2.82 fC
+  (ff_hot_rchigh), as at ss_hot and ff_hot.
+- Pass cell: every limit holds. VG for 20 mA is 0.382 V or more, the leakage at VSG 0.15 V at most
+  44.7 uA (ff_hot_rchigh), Cc 7.16-9.14 pF, and the coupling 0.842 or more.
+
+## Loop damping (bench loopstep)
+
+The loop's damping on transistors comes from a small load step: 10 % of the load in 100 ns, at
+0.1 and 20 mA, started near lock and stepped 6 us later. A load step into the integrating loop
+gives its impulse response, so the ratio of the first lobe past the final value to the dip
+(100 ns averages) gives the damping of the equivalent second-order loop,
+zeta = -ln r / sqrt(pi^2 + ln^2 r), and its phase margin,
+PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), 45 deg at zeta 0.42. The floor is the
+largest 100 ns average away from its stretch's mean, in the 3 us before the step and in the last
+2 us. Where no overshoot stands above the floor the bench prints the ratio, damping and margin as
+not measured, and the figure below is only the lower bound that the floor sets,
+(overshoot + floor) / dip. The rows of signoff/loop.toml hold that bound to 45 deg.
+
+Run: `signoff run signoff/loop.toml` (the whole configuration, five corners, VREF 1.0 and 1.3 V,
+0.1 and 20 mA), 2026-12-21, SIGNOFF PASS, on the schematics of that day (preprocessing stage and
+VDTC without wire loads). Equivalent phase margin in degrees:
+
+| corner | 0.1 mA, VREF 1.0 V | 0.1 mA, VREF 1.3 V | 20 mA, VREF 1.0 V | 20 mA, VREF 1.3 V |
+|---|---|---|---|---|
+| tt | at least 57.5 (floor 0.30 of 5.0 mV) | at least 55.5 (floor 0.45 of 4.9 mV) | at least 70.8 (floor 0.18 of 16.9 mV) | at least 70.3 (floor 0.21 of 16.4 mV) |
+| ss_cold | at least 54.1 (floor 0.33 of 4.0 mV) | at least 57.3 (floor 0.31 of 3.5 mV) | at least 71.4 (floor 0.12 of 14.9 mV) | at least 69.8 (floor 0.22 of 14.4 mV) |
+| ss_hot | at least 53.8 (floor 0.42 of 5.5 mV) | at least 48.4 (floor 0.66 of 5.6 mV) | at least 64.5 (floor 1.00 of 19.6 mV) | at least 70.4 (floor 0.23 of 18.7 mV) |
+| ff_cold | at least 71.7 (floor 0.03 of 3.8 mV) | at least 70.2 (floor 0.03 of 3.8 mV) | at least 73.1 (floor 0.03 of 14.3 mV) | at least 72.9 (floor 0.04 of 13.7 mV) |
+| ff_hot | at least 61.2 (floor 0.51 of 6.6 mV) | 60.0, at least 55.3 (ratio 0.088) | at least 66.0 (floor 0.79 of 20.0 mV) | at least 68.6 (floor 0.43 of 19.3 mV) |
+
+Only one point shows an overshoot above its floor (ff_hot, 0.1 mA, VREF 1.3 V). At 0.1 mA and at
+the hot corners the floor is 0.3-1.0 mV, because the output creeps by about 1.5 mV over several
+microseconds and drops back within one, with or without a load step (a 30 us run at ss_hot,
+VREF 1.0 V, 0.1 mA, with no step). The damping at light load is therefore known only as a bound,
+48-58 deg at ss_hot and tt. The preprocessing stage's slow output at VREF 1.0 V and ss_cold does
+not show: that point reads at least 54.1 deg.
+
+A copy of the preprocessing stage with matched 14 x 14 um MIM capacitors from VREF to VINP and
+from VOUT to VINN (about 0.4 pF each, which puts the stage's high-frequency gain at K_PRE: flat
+within 3 % from 1 kHz to 100 MHz at VREF 1.0 and 1.2 V, ss_cold and tt) changed the 0.1 mA bounds
+from 54.1 to 62.8 deg (ss_cold, VREF 1.0 V), 57.3 to 46.4 (ss_cold, 1.3 V), 53.8 to 56.9
+(ss_hot, 1.0 V; 62.1 deg measured) and 48.4 to 64.2 (ss_hot, 1.3 V). These moves are within the
+scatter that the creep gives, so the copy shows no gain in damping; the circuit is unchanged.
+
+## Output error under mismatch (make mc)
+
+The error bench (1 mA, started near lock, 1 us average) with 200 mismatch samples at tt and at
+ff_cold, the corner of the worst sample in the sign-off's 20-sample run. The figure is
+VOUT - VREF with its sign (verr_signed_mv, the signed twin of err_mv).
+
+Run: `make mc` (`nice -n 10 signoff sim signoff/revdtc.toml error --corner tt,ff_cold --samples
+200 --out build/mc`, then `tclsh tools/mc.tcl build/mc`), 2026-12-21, on the schematics of that
+day (preprocessing stage and VDTC without wire loads), 22 minutes on 8 shared cores.
+
+| corner | samples | mean (mV) | standard deviation (mV) | worst sample (mV) | sample |
+|---|---|---|---|---|---|
+| tt | 200 | +0.42 | 2.45 | -6.59 | 136 |
+| ff_cold | 200 | +0.10 | 2.50 | -6.72 | 11 |
+
+Every sample holds the 10 mV row: the samples span -6.59 to +6.33 mV at tt and -6.72 to
++6.10 mV at ff_cold. The mean plus three standard deviations is 7.8 mV at tt and 7.6 mV at
+ff_cold. Sample 11 at ff_cold, the sign-off's worst (7.59 mV with the wire loads), is again the
+worst at ff_cold.
+
