@@ -52,25 +52,24 @@ proc post::args_count {kind args_given want} {
     }
 }
 
+# Average of column a less that of column b over [t0, t1].
+proc post::mean_difference {dir file a b t0 t1} {
+    set w [wave $dir $file]
+    set t [dict get $w t]
+    return [expr {[measure::average $t [measure::column $w $a] $t0 $t1]
+                  - [measure::average $t [measure::column $w $b] $t0 $t1]}]
+}
+
 # One request; returns the figure's value.
 proc post::evaluate {dir kind argv} {
     switch -- $kind {
         absdiff_mv {
             args_count $kind $argv 5
-            lassign $argv file a b t0 t1
-            set w [wave $dir $file]
-            set t [dict get $w t]
-            set d [expr {[measure::average $t [measure::column $w $a] $t0 $t1]
-                         - [measure::average $t [measure::column $w $b] $t0 $t1]}]
-            return [expr {1e3 * abs($d)}]
+            return [expr {1e3 * abs([mean_difference $dir {*}$argv])}]
         }
         diff_mv {
             args_count $kind $argv 5
-            lassign $argv file a b t0 t1
-            set w [wave $dir $file]
-            set t [dict get $w t]
-            return [expr {1e3 * ([measure::average $t [measure::column $w $a] $t0 $t1]
-                                 - [measure::average $t [measure::column $w $b] $t0 $t1])}]
+            return [expr {1e3 * [mean_difference $dir {*}$argv]}]
         }
         change_mv {
             args_count $kind $argv 6
@@ -127,11 +126,7 @@ proc post::evaluate {dir kind argv} {
         }
         diff_ua {
             args_count $kind $argv 5
-            lassign $argv file a b t0 t1
-            set w [wave $dir $file]
-            set t [dict get $w t]
-            return [expr {1e6 * ([measure::average $t [measure::column $w $a] $t0 $t1]
-                                 - [measure::average $t [measure::column $w $b] $t0 $t1])}]
+            return [expr {1e6 * [mean_difference $dir {*}$argv]}]
         }
         mean_v {
             args_count $kind $argv 4

@@ -5,11 +5,13 @@ XMT TAIL PT VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 
 * INPUT PAIR
 * 150 um2 a side: sigma 0.9 mV, 1.3 pF
 * W/L 600 at 4 uA: weak inversion, gm/I 20/V; bulk on VIN lifts TAIL for pair VSD
+* drawn as 8 fingers of 37.5 um a side, ABBA BAAB
 XPP DRP VINP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 XPN DRN VINN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 * FOLDING MIRRORS 1:1
 * 50 um2, Vov ~0.2 V: 0.4 mV input-referred
 * output drain swings to VSS each cycle: no series switch, no idle current
+* drawn as 4 fingers of 1.25 um each, DP DN OP ON ON OP DN DP
 XDP DRP DRP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XOP VTP DRP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDN DRN DRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -20,7 +22,7 @@ XON VTN DRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.5
 XCP VTP VIN sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 XCN VTN VIN sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 * RESET SWITCHES
-* 85 fF to VIN in < 1 ns
+* 90 fF to VIN in < 1 ns
 XRP VTP RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN VTN RSTB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SKEWED INVERTERS
@@ -84,8 +86,8 @@ XCK2 CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XCK3 CK CKB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCK4 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RESET MINIMUM
-* CKB's fall reaches the NOR3 about 1 ns late: with both nodes still high at a
-* CLK rise (tail off or starting) the reset would otherwise be a 0.1 ns runt
+* CKB's fall reaches the NOR3 1-3 ns late (drawn): with both nodes still high
+* at a CLK rise (tail off or starting) the reset would otherwise be a 0.3 ns runt
 XMD1 CD1 CKB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2 CD1 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD3 CD2 CD1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -8,6 +8,20 @@ planned reset through the CLK-low half (DR10, DR11), and a second reading of the
 specification (SR1, SR2). Nothing was simulated in any review; the figures below come from the
 runs named under the table.
 
+Runs named in the table:
+
+- **full run**: ``.ci/run`` on a clean clone, 2026-12-21 (23:48 UTC), which runs ``make test``:
+  every configuration in ``signoff/``, with the preprocessing stage and the VDTC extracted from
+  their layouts.
+- **core runs**: the core bench in that full run (``signoff/core.toml``, extracted) and
+  ``signoff sim signoff/core.toml core --schematic``, 2026-12-21, every corner, VREF 1.2 V.
+- **vdtc runs**: ``signoff sim signoff/revdtc.toml vdtc``, extracted and with ``--schematic``,
+  2026-12-22, every corner; the figure before the fix is from the same bench on the earlier
+  schematic, 2026-12-21.
+- **schematic error run**: ``signoff sim signoff/revdtc.toml error --schematic``, 2026-12-21,
+  the same 20 seeds a corner as the full run.
+- **make mc**: 200 samples at tt and ff_cold on the schematic, 2026-12-21 (blocks.md).
+
 .. list-table::
    :header-rows: 1
    :widths: 9 24 10 22 17 18
@@ -25,7 +39,7 @@ runs named under the table.
      - UP and DNB both run an overlap past the second crossing, as a PLL phase detector's
        reset delay; CP up/down matched.
      - core bench at +-0.5, +-1, +-2, +-20 mV; error row
-     - @DR1@
+     - The pulse-width difference has the right sign at +-0.5 mV at every corner, on the schematic and on the extracted core (+0.081 / -0.110 ns at tt, extracted; core runs); error row worst 5.01 mV (ff_hot, sample 7; full run).
    * - DR2 a switched CP source disturbs the VDTC tail through a shared bias line
      - A 3-10 fC kick on a shared NB line cuts I_SS mid-conversion and shows as a 3-7 mV
        offset.
@@ -33,27 +47,27 @@ runs named under the table.
      - The VDTC tail has its own bias leg PT, decoupled with 1 pF; no switched source shares
        it.
      - core bench with the real bias and CP as load
-     - @DR2@
+     - Largest PT excursion in the last cycle 0.36 mV (ff_cold, extracted); core offset at most 0.28 mV (ss_cold, extracted; core runs).
    * - DR3 skewed inverters cannot trip at VIN - 0.5 V
      - With 4 uA and 125 fF, T_MIN reaches 47-58 ns, past the 50 ns window.
      - no pulses at lock
      - Detectors at the pfet_01v8 threshold, I_SS 8 uA, C_T about 85 fF.
      - core bench prints t_min_ns at every corner
-     - @DR3@
+     - First UP edge 9.1-16.0 ns on the schematic and 15.1-25.7 ns on the extracted core; ss_cold is 0.7 ns past the 25 ns budget, which leaves 24.3 ns for the pulses (core runs). Missed budget, listed in signoff/pending.
    * - DR4 no headroom for an nfet VDTC pair at VREF 1.0 V, ss_cold
      - Followers leave 0.45 V; an nfet pair and its tail need more, so I_SS collapses.
      - no pulses at low VREF
      - Folded input: a pfet_01v8_lvt pair with its tail from VIN, nfet mirrors to the timing
        nodes.
      - core bench at VREF 1.0 and 1.3 V; function rows at both VREF ends, every corner
-     - @DR4@
+     - Tail VSD at least 0.40 V (ss_cold, VREF 1.2 V, extracted; core runs); function row worst 1.02 mV (ff_hot, VREF 1.0 V; full run).
    * - DR5 slew 3x optimistic
      - A cold start moves 15-21 pC and took 8-19 us; a 12 us function bench could not settle.
      - function and start-up rows
      - K_PRE K_VDTC lowered and I_CP raised to 10 uA at the same crossover; function bench
        30 us.
      - function and startup rows; the startup bench prints the settling time
-     - @DR5@
+     - Start-up row worst 0.54 mV (ff_hot); settled within 12 mV from 3.2 us (ff_cold) to 6.3 us (ss_cold; full run).
    * - DR6 a locally fitted pass device breaks the model's 20 % agreement
      - A gm fitted at 1 mA predicts 500-650 mV of undershoot, one at 10 mA 150-160 mV,
        against about 245 mV.
@@ -61,7 +75,7 @@ runs named under the table.
      - One large-signal table I(VSG, VSD) and C_gate(VSG) from a DC sweep of revdtc_pass;
        load edges at the same clock phases as the step bench.
      - goal model_agreement_pct
-     - The model is not built yet (signoff/pending). @DR6@
+     - The model is not built yet (signoff/pending). The transistors give 208 mV at tt, the worst of eight clock phases (full run).
    * - DR7 phase margin by breaking the loop means nothing
      - With the CP integrator open the residual error drifts VG and moves the output pole 6x.
      - phase-margin rows
@@ -75,13 +89,13 @@ runs named under the table.
      - Each sample starts with VG at its 1 mA value and VOUT = VREF + 15 mV, then 3 us before
        a 1 us average.
      - error row, 20 samples at each corner; ``make mc``, 200 samples
-     - @DR8@
+     - Worst 5.01 mV on the extracted core (ff_hot, sample 7; full run) and 6.79 mV on the schematic (ss_cold, sample 11; schematic error run); 200 samples on the schematic: standard deviation 2.45 mV at tt and 2.50 mV at ff_cold, worst -6.72 mV (make mc).
    * - DR9 supply rejection at 100 kHz is 10-13 dB by construction
-     - Cc holds VSG, so VOUT follows VIN until the loop acts; rejection is about |1 + T|.
+     - Cc holds VSG, so VOUT follows VIN until the loop acts; rejection is about the magnitude of 1 + T.
      - stretch row unmet
      - None now: a feed-forward from VIN to VG is the later option.
      - psrr bench at every corner (stretch)
-     - @DR9@
+     - 9.2 dB (ss_hot) to 14.9 dB (ss_cold), unmet as predicted (full run).
    * - DR10 a runt reset when both detectors read high at a CLK rise
      - With each mirror current under about 0.84 uA for a whole period neither node crosses,
        so S rises straight from CKB and RSTB gets a 0.1-0.2 ns runt; evaluation starts from
@@ -91,7 +105,7 @@ runs named under the table.
        reset lasts at least about 1.5 ns.
      - vdtc bench with the tail starved (IBIAS 0.1 uA): shortest reset and both node voltages
        at each CLK rise
-     - @DR10@
+     - Before the fix a 0.29 ns runt, and the nodes started four evaluations from 1.51, 1.19, 1.08 and 1.03 V (tt, schematic with its former wire loads). After it the shortest reset is 1.19-2.72 ns on the extracted cell and 0.48-1.19 ns on its schematic, and the nodes start every evaluation from the same voltage (vdtc runs).
    * - DR11 the reset's end kicks the pair's drains
      - The mirror outputs leave triode at the start of evaluation and land about 33 fC on each
        of DRP and DRN; K_VDTC drops about 20 % and its mismatch adds about 0.3 mV.
@@ -99,16 +113,16 @@ runs named under the table.
      - None needed in the circuit; DRP/DRN and VTP/VTN are drawn as mirror images, since a
        layout asymmetry turns the kick into offset.
      - core bench on the extracted core (offset and K_VDTC against the schematic)
-     - @DR11@
+     - Offset -0.10 mV extracted against +0.18 mV on the schematic at tt, at most 0.28 mV at any corner; gain 0.175 against 0.130 ns/mV at tt; drawn DRP 63.7 fF and DRN 63.8 fF (core runs).
    * - SR1 the preprocessing stage adds a slow pole at low VREF
      - At VREF 1.0 V, ss_cold, the stage runs at about 0.2 uA and its output pole falls near
        the loop's crossover, which the loop budget and the model leave out.
      - phase margin at low VREF
-     - @SR1FIX@
+     - None needed on transistors, where the damping holds; matched MIM capacitors across the followers (about 0.4 pF, sized to K_PRE) were tried on a copy and moved the bounds only within the scatter of the light-load creep. The model must carry the stage's own response.
      - small-load-step bench (loopstep) at VREF 1.0 and 1.3 V, 0.1 and 20 mA, every corner:
        rows damping_light and damping_heavy of signoff/loop.toml; the model's part stays in
        the pending row ``model``
-     - @SR1@
+     - At least 58.0 deg at ss_cold, VREF 1.0 V, 0.1 mA; lowest bound 49.2 deg (ff_hot, 0.1 mA, VREF 1.3 V), extracted core (full run).
    * - SR2 one clock phase can hide about 40 mV of undershoot or overshoot
      - A load step is not synchronous with CLK; a UP pulse that starts inside the edge, or
        one that starts only after it, moves the peak by tens of mV.
@@ -116,4 +130,4 @@ runs named under the table.
      - The step bench launches both load edges at eight phases over one clock period and
        reports the worst of each figure with its phase.
      - step bench, rows undershoot, overshoot, settle_up, settle_down
-     - @SR2@
+     - The eight phases spread the undershoot by 17-23 mV a corner; worst undershoot 249 mV (ff_hot, phase 0 ns), overshoot 244 mV (ss_hot, phase 62.5 ns), both within 300 mV (full run).

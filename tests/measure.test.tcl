@@ -262,6 +262,8 @@ near "signed difference, low" [post::evaluate $dir diff_mv {error_signed.txt v(v
 near "signed difference, reversed" [post::evaluate $dir diff_mv {error_signed.txt v(vref) v(vout) 1e-6 2e-6}] 3.0 1e-9
 near "signed difference, high" [post::evaluate $dir diff_mv {error_signed.txt v(vout) v(vref) 0 1e-6}] 6.0 1e-9
 near "unsigned difference, low" [post::evaluate $dir absdiff_mv {error_signed.txt v(vout) v(vref) 1e-6 2e-6}] 3.0 1e-9
+near "difference in uA keeps its sign" [post::evaluate $dir diff_ua {error_signed.txt v(vout) v(vref) 1e-6 2e-6}] -3000.0 1e-6
+near "difference in uA, reversed" [post::evaluate $dir diff_ua {error_signed.txt v(vref) v(vout) 1e-6 2e-6}] 3000.0 1e-6
 fails "signed difference, missing column" {post::evaluate $dir diff_mv {error_signed.txt v(vout) v(vg) 1e-6 2e-6}} "*no column*"
 
 # ringing through a run log: ratio 0.3, floor 0.2 mV

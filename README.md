@@ -23,51 +23,70 @@ its clock generator and undershoot compensator.
 
 ## Results
 
-All rows are judged by `signoff run signoff/revdtc.toml` (run of 2026-12-21, the command that
-`make test` and CI run), on transistor-level schematics with estimated wire loads, at the five
-corners below; the worst figure and where it falls are given.
+Every row is judged by `signoff run` in `make test`, the command that CI runs. The run named
+**full run** below is `.ci/run` on a clean clone of 2026-12-21, started at 23:48 UTC, which runs
+`make test`. Its transistor rows simulate the preprocessing stage and the VDTC from their
+extracted layouts (Magic, capacitance only), and the bias, charge pump and pass cell as
+schematics with estimated wire loads; "extracted core" below means that mix. The worst figure
+over the five corners is given with the place where it falls. The **schematic error run** is
+`signoff sim signoff/revdtc.toml error --schematic`, the same 20 seeds a corner on the
+schematics alone, of the same day.
 
-| row | limit | worst figure | where | from |
-|---|---|---|---|---|
-| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.33 mV | tt | schematic |
-| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.12 mV | ss_hot, VREF 1.0 V | schematic |
-| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 7.59 mV | ff_cold, sample 11 | schematic |
-| load_reg: 0.1 to 20 mA | <= 12 mV | 2.29 mV | ff_hot | schematic |
-| undershoot: 1 to 10 mA in 100 ns | <= 300 mV | 242 mV | ss_hot | schematic |
-| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 235 mV | ss_hot | schematic |
-| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 1.09 mV | ff_hot | schematic |
-| settle_down | <= 12 mV | 0.64 mV | ff_hot | schematic |
-| iq: ground current at 0.1 mA, bias included | <= 40 uA | 23.5 uA | tt | schematic |
-| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 1.41 mV | ss_hot | schematic |
-| pm_light, pm_heavy: phase margin at 0.1 and 20 mA | >= 45 deg | not measured | | model, not built |
-| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 200 mV | tt | schematic |
-| model_agreement_pct: the model's typical undershoot against the transistors' | <= 20 % | not measured | | model, not built |
-| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 10.5 dB, unmet | ff_hot | schematic |
-| undershoot_stretch | <= 200 mV | 242 mV, unmet | ss_hot | schematic |
+| row | limit | worst figure | where | from | run |
+|---|---|---|---|---|---|
+| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.12 mV | tt | extracted core | full run |
+| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.02 mV | ff_hot, VREF 1.0 V | extracted core | full run |
+| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 5.01 mV | ff_hot, sample 7 | extracted core | full run |
+| error, the same seeds | <= 10 mV | 6.79 mV | ss_cold, sample 11 | schematic | schematic error run |
+| load_reg: 0.1 to 20 mA | <= 12 mV | 2.01 mV | ff_hot | extracted core | full run |
+| undershoot: 1 to 10 mA in 100 ns | <= 300 mV | 249 mV | ff_hot, phase 0 ns | extracted core | full run |
+| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 244 mV | ss_hot, phase 62.5 ns | extracted core | full run |
+| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.59 mV | ff_hot, phase 87.5 ns | extracted core | full run |
+| settle_down | <= 12 mV | 0.24 mV | tt, phase 50 ns | extracted core | full run |
+| iq: ground current at 0.1 mA, bias included | <= 40 uA | 27.7 uA | tt | extracted core | full run |
+| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 0.54 mV | ff_hot | extracted core | full run |
+| pm_light, pm_heavy: phase margin at 0.1 and 20 mA | >= 45 deg | not measured | | model, not built | |
+| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208 mV | tt, phase 0 ns | extracted core | full run |
+| model_agreement_pct: the model's typical undershoot against the transistors' | <= 20 % | not measured | | model, not built | |
+| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 9.2 dB, unmet | ss_hot | extracted core | full run |
+| undershoot_stretch | <= 200 mV | 249 mV, unmet | ff_hot, phase 0 ns | extracted core | full run |
 
-Typical figures from the same run: undershoot 200 mV, overshoot 189 mV, load regulation
-0.38 mV, psrr 13.4 dB. The core bench (`signoff sim signoff/revdtc.toml core --corner C
---at vref=V`, 2026-12-21) gives the preprocessing stage and VDTC together a gain of 0.12 to
-0.26 ns of pulse-width difference per mV of output error, a first crossing 12.7 to 22.7 ns
-after the clock edge, and the right pulse sign at +-0.5 mV at every corner and VREF. The
-waveforms of the typical function and step benches are in `doc/function_tt.png` and
-`doc/step_tt.png` (made by `make plots`).
+The step rows are the worst over eight clock phases (0 to 87.5 ns after a clock rise); the
+phase is given with the corner. The project's own configurations add two things. The core
+alone (`signoff/core.toml`) is DRC clean in the kit's KLayout deck and in Magic's full rules,
+matches its schematic in LVS, and holds its input-referred offset within 0.28 mV (ss_cold;
+0.18 mV on the schematic) against 3 mV at every corner (SIGNOFF PASS, full run). The loop's
+damping on transistors (`signoff/loop.toml`), read from the ringing after a 10 % load step at
+VREF 1.0 and 1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least 49 deg of
+equivalent phase margin (ff_hot, 0.1 mA, VREF 1.3 V) against 45 deg, and at least 58 deg at
+ss_cold, VREF 1.0 V (SIGNOFF PASS, full run).
 
-Every figure above is from transistor-level schematics with estimated wire loads; nothing is
-drawn or extracted yet, and the model rows wait for the model. The open items, each with its
-reason, are in `signoff/pending`, which `make test` prints.
+The error row reads lower on the extracted core than on the schematic, most likely because each
+drawn finger of the input pairs and mirrors draws its own mismatch, where a schematic device
+draws one. The
+200-sample mismatch record of `make mc` and every block's figures, at the corners and at the
+crossings of the ranges, are in `doc/blocks.md`.
+
+The waveforms of the typical function and step benches, on the extracted core, are in
+`doc/function_tt.png` and `doc/step_tt.png` (`make plots`, 2026-12-22); the drawn cells are in `doc/revdtc_pre.png` and
+`doc/revdtc_vdtc.png` (`make layout-png`). The open items, each with its reason, are in
+`signoff/pending`, which `make test` prints.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv` |
-| `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
+| `make test` | the measurement tests, `make layout`, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
+| `make layout` | runs the two Magic scripts in `layout/` into `build/layout/*.gds` |
+| `make layout-png` | draws the two cells to `doc/*.png` (needs the klayout module, `PYTHON_EXE`) |
 | `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
 | `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `doc/` |
+| `make crossings` | each block's bench at the crossings of the ranges, outside CI, into `build/crossings/` |
+| `make mc` | the error bench with 200 mismatch samples at tt and ff_cold, outside CI, into `build/mc/` |
 
-`make test` is the test command that CI runs (`.ci/run`). The whole sign-off took 8 to 9
-minutes on 8 cores in the runs of 2026-12-21 (476-554 s, as `make test` prints it).
+`make test` is the test command that CI runs (`.ci/run`). The full run took 37 minutes on 8 cores
+(2242 s of sign-off, as `make test` prints it), while three low-priority schematic runs shared the machine.
 
 ## Ports
 
@@ -101,6 +120,8 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still failing is listed
   in `signoff/pending`.
 - ngspice 45 with the sky130A kit under `$PDK_ROOT`, Tcl 8.6 (`tclsh`), GNU make.
+- Magic 8.3 with the kit's device generators, netgen and KLayout, which `signoff` runs for DRC,
+  LVS and extraction; KLayout's Python module, for `make layout-png` only.
 - gnuplot, for `make plots` only (Debian's `gnuplot-nox`).
 
 ## Layout of the repository
@@ -109,34 +130,44 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top `revdtc` |
 | `benches/` | plain ngspice decks, one a bench; `measure.tcl` and `post.tcl`, the measurements every bench uses |
-| `signoff/` | `revdtc.toml`, the locked `revdtc.limits.toml` copy, `pending` |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `doc/` | `review.md` (the plan's review findings and their tests), `blocks.md` (block figures), `design-notes.md`, two plots |
-| `tools/` | the Tcl behind the make targets |
+| `layout/` | one Magic Tcl script a drawn cell: `revdtc_pre.tcl`, `revdtc_vdtc.tcl` |
+| `signoff/` | `revdtc.toml`, the locked `revdtc.limits.toml` copy, `core.toml` (the drawn core), `loop.toml` (loop damping), `pending` |
+| `tests/` | tests of the measurements, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `doc/` | `design_review.rst` (review findings and their tests), `blocks.md` (block figures), `design-notes.md`, plots and layout pictures |
+| `tools/` | the Tcl behind the make targets, `crossings.toml`, and `layout_png.py` |
 
 ## Known issues
 
-Dated 2026-12-21.
+Dated 2026-12-22.
 
 - The real-number model does not exist yet, so the phase-margin rows and the model's agreement
   with the transistors are not measured.
-- Nothing is drawn: the preprocessing stage and the VDTC come first, with DRC, LVS and the error
-  row on the extracted core.
-- Supply rejection at 100 kHz is 10.5-16.4 dB against the 20 dB stretch row. With VG tied to
+- Only the preprocessing stage and the VDTC are drawn. The charge pump, bias and pass cell are
+  schematics with estimated wire loads, and the top cell keeps its estimated routing loads.
+- The whole sign-off took 37 minutes on 8 cores in the full run, against CI's aim of 30 minutes
+  (240 CPU minutes). The extracted core simulates about twice as slowly as its schematic, because
+  each finger of the drawn devices is an instance of its own in the flat extraction, and the
+  eight-phase step bench alone runs about 25 minutes at the fast corners.
+- Supply rejection at 100 kHz is 9.2-14.9 dB against the 20 dB stretch row. With VG tied to
   VOUT by Cc, the output follows VIN until the loop acts, so rejection is about \|1 + T\| at
   100 kHz; a feed-forward from VIN to VG is the planned remedy.
-- The undershoot is 242 mV at ss_hot against the 200 mV stretch row (the binding 300 mV holds).
-- The VDTC draws 14-18 uA against its 12 uA block budget, because the folded mirrors also
-  carry the timing-node recharge. The ground current is still 23.5 uA against 40 uA. Block
-  figures, with the runs that made them, are in `doc/blocks.md`.
+- The undershoot over eight clock phases reaches 249 mV at ff_hot and ss_hot against the
+  200 mV stretch row (the binding 300 mV holds).
+- The VDTC draws 18.0-22.5 uA on the extracted core (13.0-16.0 uA on its schematic) against
+  its 12 uA block budget. The folded mirrors carry the timing-node recharge, and the drawn
+  logic wiring (about 240 fF) adds its own. The ground current is still 27.7 uA against 40 uA.
+- On the extracted core the first UP edge comes 25.7 ns after the clock edge at ss_cold, 0.7 ns
+  past the plan's 25 ns budget; 24.3 ns of the evaluation remain for the pulses.
+- At 0.1 mA and at the hot corners, VOUT creeps by about 1.5 mV over several microseconds and
+  drops back, with or without a load step. At ff_hot, VREF 1.0 V and 0.1 mA it settles about
+  6 mV above VREF with no mismatch (a schematic run); no row covers that point. The pump's net
+  charge with VG near VIN is the first suspect.
 - At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output settles
-  into the VDTC pair in 291 ns (a pole near 2.5 MHz). The function row holds there (0.20 mV),
-  but the model's phase margin should be checked at that point.
-- The charge pump's net charge per cycle reaches 4.2 fC at ss_hot with VG 0.3 V below VIN, against a
-  2 fC block budget (sub-threshold creep of the switched stack nodes). The error row still holds.
-- The worst error sample is 7.59 mV against 10 mV; the same mismatch sample is the worst at
-  every corner.
-- The VDTC recharges its timing nodes after each CLK rise rather than through the CLK-low half
-  as first planned; that change still waits for its design review.
+  into the VDTC pair in 291 ns. The loop's damping there still reads at least 58 deg on the
+  extracted core; the model's phase margin must be checked at that point.
+- The charge pump's net charge per cycle reaches about 4 fC at ss_hot with VG 0.3 V below VIN,
+  against a 2 fC block budget (sub-threshold creep of the switched stack nodes).
+- At the fast-hot crossing at 1.62 V the VDTC's gain is 0.11 ns/mV against about 0.3 planned.
 - Copies made with m= on a kit device draw about the mismatch of one unit, so the pass cell,
-  the pump units and the VDTC tail are simulated with more mismatch than a real array has.
+  the pump units and the VDTC tail (schematic) are simulated with more mismatch than a real
+  array has. The drawn fingers of the extracted core each draw their own.

@@ -1,7 +1,8 @@
 # Block figures
 
 Each block has its own bench, loaded by its next stage. The tables give the figures of the
-current schematics at the five corners. No row of the specification judges them; they back the
+current schematics at the five corners, and for the drawn VDTC and core the extracted layout
+beside its schematic. No row of the specification judges them; they back the
 budgets of the architecture and the notes in design-notes.md.
 
 Runs: `signoff sim signoff/revdtc.toml BENCH --corner C` (the preprocessing stage with
@@ -36,16 +37,59 @@ Budget: 6 uA at VREF 1.2 V, tt. Offset referred to the input, 10 samples at tt: 
 
 ## VDTC (bench vdtc, inputs at 0.6 V)
 
+The drawn cell against its schematic, which carries no wire loads since the cell was drawn. Runs:
+`signoff sim signoff/revdtc.toml vdtc` (extracted) and the same with `--schematic`, 2026-12-22,
+every corner. Each pair of figures is schematic / extracted.
+
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| first crossing after the clock edge (ns) | 16.1 | 21.8 | 17.0 | 15.1 | 12.4 |
-| overlap at zero input, UP / DN (ns) | 1.46 / 1.49 | 2.06 / 2.10 | 2.26 / 2.28 | 0.92 / 0.95 | 1.14 / 1.16 |
-| VIN - VSW of the detectors (V) | 0.97 | 1.10 | 0.83 | 1.08 | 0.83 |
-| tail VSD (V) | 0.77 | 0.42 | 0.67 | 0.89 | 1.14 |
-| supply current (uA) | 15.0 | 14.3 | 14.9 | 15.3 | 17.5 |
+| first crossing after the clock edge (ns) | 11.5 / 18.3 | 15.4 / 24.2 | 12.2 / 19.5 | 10.7 / 17.3 | 9.0 / 14.5 |
+| gain K_VDTC (ns/mV at its input) | 0.184 / 0.244 | 0.261 / 0.381 | 0.148 / 0.216 | 0.185 / 0.276 | 0.111 / 0.144 |
+| offset at its input (mV) | -0.24 / -0.09 | -0.14 / -0.32 | 0 / -0.28 | -0.08 / 0.03 | -0.14 / 0 |
+| overlap at zero input, UP / DN (ns) | 1.10 / 1.14, 2.22 / 2.24 | 1.58 / 1.62, 3.18 / 3.30 | 1.74 / 1.74, 3.44 / 3.50 | 0.72 / 0.74, 1.46 / 1.46 | 0.89 / 0.90, 1.74 / 1.74 |
+| VIN - VSW of the detectors (V) | 0.97 / 0.99 | 1.10 / 1.12 | 0.84 / 0.86 | 1.08 / 1.10 | 0.83 / 0.85 |
+| tail VSD (V) | 0.77 / 0.77 | 0.42 / 0.42 | 0.67 / 0.67 | 0.89 / 0.89 | 1.14 / 1.14 |
+| supply current (uA) | 13.6 / 19.1 | 13.0 / 18.0 | 13.5 / 18.5 | 13.9 / 19.8 | 16.0 / 22.5 |
+| shortest reset, tail starved (IBIAS 0.1 uA) (ns) | 0.74 / 1.74 | 1.07 / 2.68 | 1.19 / 2.72 | 0.48 / 1.19 | 0.58 / 1.30 |
+| timing node at the 4th CLK rise, tail starved (V) | 1.05 / 1.24 | 0.96 / 1.12 | 0.97 / 1.13 | 1.12 / 1.35 | 1.20 / 1.39 |
+| UP 1 ns after CLK falls, worst input (mV) | 0.9 / 3.9 | 0.7 / 3.0 | 0.4 / 3.8 | 0.6 / 3.6 | 0.8 / 4.0 |
 
-Budgets: first crossing 25 ns, supply 12 uA (missed, see design-notes.md). Offset at the VDTC
-input, 10 samples at tt (`--at full=0`, which runs 0 and +-2 mV only): sigma 0.90 mV.
+Budgets: first crossing 25 ns, supply 12 uA (missed, see design-notes.md). With the tail starved
+the timing nodes start every evaluation from the same voltage, so each reset, however short,
+returns them to VIN. The drawn wiring (about 610 fF in all, 20 fF on each timing node, 64 fF on
+each of DRP and DRN) lengthens the first crossing, the overlap and the reset minimum, and adds
+5-6 uA of supply current. Offset at the VDTC input on the schematic with its former wire loads, 10
+samples at tt (`--at full=0`, which runs 0 and +-2 mV only): sigma 0.90 mV.
+
+## Drawn core
+
+Runs: `signoff run signoff/core.toml` in the full run of 2026-12-21 (23:48 UTC), and
+`signoff sim signoff/core.toml core --schematic`, 2026-12-21. The core bench drives the
+preprocessing stage and the VDTC with the real bias and charge pump as load, and reads the
+pulse-width difference at VOUT - VREF of -20 to +20 mV. Each pair is schematic / extracted.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| offset at VOUT (mV) | 0.18 / -0.10 | -0.17 / -0.28 | -0.11 / -0.27 | -0.04 / 0.02 | 0.00 / 0.12 |
+| gain, pulse-width difference per mV at VOUT (ns/mV) | 0.130 / 0.175 | 0.166 / 0.246 | 0.103 / 0.152 | 0.147 / 0.179 | 0.079 / 0.114 |
+| first UP edge after the clock edge, zero error (ns) | 11.7 / 19.2 | 16.0 / 25.7 | 12.7 / 20.9 | 10.8 / 17.8 | 9.1 / 15.1 |
+| tail VSD (V) | 0.72 / 0.72 | 0.40 / 0.40 | 0.60 / 0.60 | 0.85 / 0.85 | 1.04 / 1.04 |
+| PT excursion in the last cycle (mV) | 0.25 / 0.22 | 0.15 / 0.12 | 0.17 / 0.15 | 0.35 / 0.36 | 0.34 / 0.33 |
+
+The core_offset row (at most 3 mV, every corner) holds on both. The first UP edge at ss_cold,
+25.7 ns on the extracted core, is 0.7 ns past the 25 ns budget of the plan; it leaves 24.3 ns of
+the 50 ns evaluation for the pulses and no row moves with it.
+
+| cell | size (um) | area (um2) | wiring (fF) | matched nets, wiring (fF) |
+|---|---|---|---|---|
+| revdtc_pre | 45.8 x 18.4 | 839 | 61 | VINP 18.92, VINN 18.89 |
+| revdtc_vdtc | 195.0 x 81.2 | 15841 | 610 | DRP 63.7, DRN 63.8; VTP 20.3, VTN 20.3 |
+
+Both cells are DRC clean in the kit's KLayout deck and in Magic's full rules and match their
+schematics in LVS (full run). The preprocessing stage on its own bench at tt gives the same
+VINP (0.670 V), K_PRE (0.674), current (4.88 uA) and output resistance (11.5 kohm) extracted as
+on its schematic, and settles into the VDTC pair in 27.7 ns against 26.7 ns (`signoff sim` of
+the pre bench, extracted and `--schematic`, 2026-12-21).
 
 ## Charge pump (bench cp, with its bias, into the pass cell)
 
@@ -214,6 +258,15 @@ within 3 % from 1 kHz to 100 MHz at VREF 1.0 and 1.2 V, ss_cold and tt) changed 
 from 54.1 to 62.8 deg (ss_cold, VREF 1.0 V), 57.3 to 46.4 (ss_cold, 1.3 V), 53.8 to 56.9
 (ss_hot, 1.0 V; 62.1 deg measured) and 48.4 to 64.2 (ss_hot, 1.3 V). These moves are within the
 scatter that the creep gives, so the copy shows no gain in damping; the circuit is unchanged.
+
+On the extracted core, in the full run of 2026-12-21 (23:48 UTC, `signoff run signoff/loop.toml`,
+its rows at ss_cold, ss_hot and ff_hot), every bound is again at least 45 deg:
+
+| corner | 0.1 mA, VREF 1.0 V | 0.1 mA, VREF 1.3 V | 20 mA, VREF 1.0 V | 20 mA, VREF 1.3 V |
+|---|---|---|---|---|
+| ss_cold | at least 58.0 (floor 0.28 of 3.7 mV) | 65.9, at least 62.2 (ratio 0.040) | at least 72.2 | at least 72.1 |
+| ss_hot | at least 62.4 (floor 0.31 of 5.8 mV) | 63.9, at least 60.9 (ratio 0.055) | at least 70.8 | at least 70.6 |
+| ff_hot | at least 61.0 (floor 0.46 of 5.8 mV) | at least 49.2 (floor 0.56 of 5.0 mV) | at least 71.2 | at least 73.8 |
 
 ## Output error under mismatch (make mc)
 

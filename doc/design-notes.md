@@ -32,6 +32,24 @@ Each entry is a failure met while designing, with its cause and the fix.
   +15 mV to as much as +38 mV in the first 30 ns (sample 4) before the loop
   pulls it in; every sample has settled by 2.5 us, ahead of the 3-4 us average
   (full run, 2026-12-21).
+- **The step bench's settle windows after each 10 to 1 mA edge read 1 mV.**
+  Cause: with phases chained in one transient, the windows ran 12.5 ns into the
+  next phase's edge. Fix: segments of 141 clock periods.
+- **Figure names of the step phases came out garbled.** Cause: ngspice reads a
+  `foreach` word such as `87p5` as 87 pF. Fix: labels that start with a letter
+  (`at87p5ns`).
+- **Edge times past 100 us lost 0.5 ns.** Cause: `echo` prints six significant
+  digits. Fix: the phases run in descending order, so that every time below
+  100 us is exact and the segment past it has whole nanoseconds.
+- **The loop-damping bench read 41.6 deg at ss_hot, VREF 1.0 V, 0.1 mA.** Cause:
+  it took the largest excursion anywhere after the dip, and at light load and
+  hot VOUT creeps by about 1.5 mV over several microseconds and drops back,
+  with or without a step (a 30 us run with no step). Fix: only the first lobe,
+  within six times the dip's own time, and a floor measured before the step as
+  well; the creep itself is open (README, known issues). A 2 us lead-in after
+  the near-lock start was also too short there: 6 us.
+- **The bias bench read an 8.0 us start-up at ss_hot, 1.98 V, the end of its
+  run.** Cause: NC was still settling at 8 us. Fix: a 20 us run.
 - **`make test` stopped before signoff started.** Cause: Tcl's `exec` takes
   `2>@1` only as its last word, not inside a pipeline. Fix: `|&`, and a run that
   does not start is reported and fails.
@@ -117,7 +135,9 @@ follows. Block figures before and after are in blocks.md.
 - **The extracted regulator simulated 2.6 times slower than the schematic**
   (5.2 against 2.0 CPU minutes for the 30 us function bench at tt). Cause: the
   input pair drawn as 66 fingers of 9.38 um, each an instance in the flat
-  extraction. Fix: @PAIRFIX@
+  extraction. Fix: 8 fingers of 37.5 um a side (18 instances with the dummies):
+  the VDTC bench took 25 % less CPU time at tt, with the same figures. The whole
+  sign-off still takes about 240 CPU minutes, 37 minutes on 8 cores (README).
 - **Magic DRC errors at the four corners of the pre stage's guard ring
   (mcon.1, mcon.2, met1.1).** Cause: with full via coverage the contact strips
   of two sides meet at a corner. Fix: 90 % coverage, and the metal-1 ring
