@@ -60,6 +60,18 @@ proc post::mean_difference {dir file a b t0 t1} {
                   - [measure::average $t [measure::column $w $b] $t0 $t1]}]
 }
 
+# x, figure pairs as two lists: the x values and the figures' values.
+proc post::figure_table {kind argv} {
+    if {[llength $argv] < 4 || [llength $argv] % 2} {error "post: '$kind' takes x, figure pairs"}
+    set xs {}
+    set ys {}
+    foreach {x name} $argv {
+        lappend xs $x
+        lappend ys [figure $name]
+    }
+    return [list $xs $ys]
+}
+
 # One request; returns the figure's value.
 proc post::evaluate {dir kind argv} {
     switch -- $kind {
@@ -178,23 +190,11 @@ proc post::evaluate {dir kind argv} {
             return [expr {([figure $fa] - [figure $fb]) / double($divisor)}]
         }
         crossing {
-            if {[llength $argv] < 4 || [llength $argv] % 2} {error "post: 'crossing' takes x, figure pairs"}
-            set xs {}
-            set ys {}
-            foreach {x name} $argv {
-                lappend xs $x
-                lappend ys [figure $name]
-            }
+            lassign [figure_table $kind $argv] xs ys
             return [measure::zero_crossing $xs $ys]
         }
         worst_of - worst_at {
-            if {[llength $argv] < 4 || [llength $argv] % 2} {error "post: '$kind' takes x, figure pairs"}
-            set xs {}
-            set ys {}
-            foreach {x name} $argv {
-                lappend xs $x
-                lappend ys [figure $name]
-            }
+            lassign [figure_table $kind $argv] xs ys
             lassign [measure::largest $xs $ys] x y
             return [expr {$kind eq "worst_at" ? $x : $y}]
         }
