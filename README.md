@@ -61,9 +61,9 @@ VREF 1.0 and 1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least 49
 equivalent phase margin (ff_hot, 0.1 mA, VREF 1.3 V) against 45 deg, and at least 58 deg at
 ss_cold, VREF 1.0 V (SIGNOFF PASS, full run).
 
-The error row reads lower on the extracted core than on the schematic, most likely because each
-drawn finger of the input pairs and mirrors draws its own mismatch, where a schematic device
-draws one. The
+On the error row the schematic and the extracted core spread alike (a standard deviation of
+2.1-2.4 mV at every corner on both); their worst samples differ because the extracted netlist's
+finger instances draw other values from the same seeds (doc/blocks.md). The
 200-sample mismatch record of `make mc` and every block's figures, at the corners and at the
 crossings of the ranges, are in `doc/blocks.md`.
 

@@ -288,3 +288,20 @@ Every sample holds the 10 mV row: the samples span -6.59 to +6.33 mV at tt and -
 ff_cold. Sample 11 at ff_cold, the sign-off's worst (7.59 mV with the wire loads), is again the
 worst at ff_cold.
 
+### The error row, schematic and extracted core
+
+The sign-off's 20 samples a corner, on the same seeds: `signoff sim signoff/revdtc.toml error
+--schematic` (2026-12-21) and the full run's error row on the extracted core (2026-12-21, 23:48
+UTC). VOUT - VREF, signed, in mV; each pair is schematic / extracted.
+
+| corner | worst sample, magnitude | mean | standard deviation |
+|---|---|---|---|
+| tt | 6.10 (sample 11) / 4.41 (sample 7) | +0.01 / +0.41 | 2.17 / 2.16 |
+| ss_cold | 6.79 (sample 11) / 4.51 (sample 7) | +0.07 / +0.48 | 2.40 / 2.30 |
+| ss_hot | 6.59 (sample 14) / 4.50 (sample 7) | +0.68 / +0.76 | 2.48 / 2.43 |
+| ff_cold | 6.54 (sample 11) / 4.89 (sample 7) | -0.49 / +0.44 | 2.14 / 2.31 |
+| ff_hot | 5.19 (sample 11) / 5.01 (sample 7) | +0.22 / +0.56 | 2.08 / 2.28 |
+
+The spread is the same on both. The worst samples differ because the extracted netlist holds
+other device instances (one a drawn finger), which draw other values from the same seeds.
+
