@@ -88,14 +88,17 @@ XCK4 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * RESET MINIMUM
 * CKB's fall reaches the NOR3 1-3 ns late (drawn): with both nodes still high
 * at a CLK rise (tail off or starting) the reset would otherwise be a 0.3 ns runt
+* minimum inverter into the delay
 XMD1 CD1 CKB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2 CD1 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum pfet, only the slow fall matters
 XMD3 CD2 CD1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak long nfet: sets the delay; L 2, since the drawn CD2 doubles it
 XMD4 CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD5 CD3 CD2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * weak nfet: early trip
 XMD6 CD3 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* restoring inverter, 2:1 p/n
 XMD7 CKBD CD3 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMD8 CKBD CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RESET LATCH

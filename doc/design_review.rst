@@ -15,8 +15,8 @@ Runs named in the table:
   their layouts.
 - **core runs**: the core bench in that full run (``signoff/core.toml``, extracted) and
   ``signoff sim signoff/core.toml core --schematic``, 2026-12-21, every corner, VREF 1.2 V.
-- **vdtc runs**: ``signoff sim signoff/revdtc.toml vdtc``, extracted and with ``--schematic``,
-  2026-12-22, every corner; the figure before the fix is from the same bench on the earlier
+- **vdtc runs**: ``signoff sim signoff/revdtc.toml vdtc``, extracted (2026-12-22) and with
+  ``--schematic`` (2026-12-21), every corner; the figure before the fix is from the same bench on the earlier
   schematic, 2026-12-21.
 - **schematic error run**: ``signoff sim signoff/revdtc.toml error --schematic``, 2026-12-21,
   the same 20 seeds a corner as the full run.

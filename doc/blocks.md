@@ -38,8 +38,8 @@ Budget: 6 uA at VREF 1.2 V, tt. Offset referred to the input, 10 samples at tt: 
 ## VDTC (bench vdtc, inputs at 0.6 V)
 
 The drawn cell against its schematic, which carries no wire loads since the cell was drawn. Runs:
-`signoff sim signoff/revdtc.toml vdtc` (extracted) and the same with `--schematic`, 2026-12-22,
-every corner. Each pair of figures is schematic / extracted.
+`signoff sim signoff/revdtc.toml vdtc` (extracted, 2026-12-22) and the same with `--schematic`
+(2026-12-21), every corner, on the same design. Each pair of figures is schematic / extracted.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -119,7 +119,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 The drawn wiring of the VDTC came out at about five times the schematic's
 estimates (468 fF against 92 fF on the estimated nets), which set most of what
-follows. Block figures before and after are in blocks.md.
+follows. The figures in this section come from the vdtc bench (`signoff sim`,
+extracted and `--schematic`) at the corners named, and the CPU times from the
+function bench at tt, all run while drawing on 2026-12-21. Block figures of the
+finished cells are in blocks.md.
 
 - **Extracted, UP stayed high about 1 ns past the CLK fall at ss_cold and
   ss_hot (1.69 V on UP 1 ns after the fall, at +-100 mV).** Cause: the minimum
