@@ -6,16 +6,17 @@ PYTHON_EXE ?= python3
 CELLS := revdtc_pre revdtc_vdtc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test test-measure layout layout-png signoff bench plots crossings mc
+.PHONY: sim test test-measure layout extract layout-png signoff bench plots crossings mc
 
 # function bench at typical
 sim:
 	signoff sim $(CONFIG) function --corner tt
 
-test: test-measure layout signoff
+test: test-measure layout extract signoff
 
 test-measure:
 	tclsh tests/measure.test.tcl
+	tclsh tests/merge_fingers.test.tcl
 
 # drawn cells, rebuilt from their scripts every time into build/layout
 layout:
@@ -26,6 +27,17 @@ layout:
 	        || { cat build/layout/$$cell.log; echo "layout: $$cell failed" >&2; exit 1; }; \
 	    test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds" >&2; exit 1; }; \
 	    tail -n 1 build/layout/$$cell.log; \
+	done
+
+# the netlists that the sign-off simulates for the drawn cells: Magic's
+# extraction (signoff extract, matched to the schematic; the empty variable
+# asks for Magic's netlist, not the merged one), with the parallel fingers of
+# each device merged into one instance
+extract: layout
+	@rm -rf build/extracted
+	signoff extract -D extracted= --out build/extracted/log signoff/core.toml $(CELLS)
+	@for cell in $(CELLS); do \
+	    tclsh tools/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
 # layout pictures for the documents (needs the klayout module)

@@ -65,7 +65,8 @@ Runs named in the table:
      - A cold start moves 15-21 pC and took 8-19 us; a 12 us function bench could not settle.
      - function and start-up rows
      - K_PRE K_VDTC lowered and I_CP raised to 10 uA at the same crossover; function bench
-       30 us.
+       30 us, then 15 us once every corner locked within 2 mV by 7.6 us (CI run of
+       2026-12-21, commit 9f54220).
      - function and startup rows; the startup bench prints the settling time
      - Start-up row worst 0.54 mV (ff_hot); settled within 12 mV from 3.2 us (ff_cold) to 6.3 us (ss_cold; full run).
    * - DR6 a locally fitted pass device breaks the model's 20 % agreement

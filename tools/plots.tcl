@@ -30,10 +30,10 @@ set multiplot layout 3,1 title "function bench, tt: cold start at 1 mA (generate
 set ylabel "V"
 set xlabel "time (us)"
 plot '@FUNCTION@' u ($1*1e6):2 w l lw 1.5 t 'VOUT', '' u ($1*1e6):3 w l t 'VREF', '' u ($1*1e6):4 w l t 'VG'
-set xrange [29.6:29.8]
+set xrange [14.6:14.8]
 set xlabel "time (us), two clock cycles at lock"
 plot '@FUNCTION@' u ($1*1e6):5 w l lw 1.5 t 'UP', '' u ($1*1e6):6 w l lw 1.5 t 'DNB'
-set xrange [29.61:29.64]
+set xrange [14.61:14.64]
 set xlabel "time (us), one pair of pulses: both run the overlap past the second crossing"
 plot '@FUNCTION@' u ($1*1e6):5 w l lw 1.5 t 'UP', '' u ($1*1e6):6 w l lw 1.5 t 'DNB'
 unset multiplot

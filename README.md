@@ -77,8 +77,9 @@ The waveforms of the typical function and step benches, on the extracted core, a
 | command | what it does |
 |---|---|
 | `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv` |
-| `make test` | the measurement tests, `make layout`, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
+| `make test` | the measurement and merge tests, `make layout`, `make extract`, then `signoff run` on each configuration in `signoff/` (core.toml first, then loop.toml and revdtc.toml at the same time), then `signoff/pending` |
 | `make layout` | runs the two Magic scripts in `layout/` into `build/layout/*.gds` |
+| `make extract` | Magic's extraction of the two drawn cells (`signoff extract`), with each device's parallel fingers merged into one instance, into `build/extracted/*.merged.spice`, the netlists the sign-off simulates |
 | `make layout-png` | draws the two cells to `doc/*.png` (needs the klayout module, `PYTHON_EXE`) |
 | `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
 | `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `doc/` |
@@ -132,9 +133,9 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 | `benches/` | plain ngspice decks, one a bench; `measure.tcl` and `post.tcl`, the measurements every bench uses |
 | `layout/` | one Magic Tcl script a drawn cell: `revdtc_pre.tcl`, `revdtc_vdtc.tcl` |
 | `signoff/` | `revdtc.toml`, the locked `revdtc.limits.toml` copy, `core.toml` (the drawn core), `loop.toml` (loop damping), `pending` |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `tests/` | tests of the measurements and of the finger merge, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `doc/` | `design_review.rst` (review findings and their tests), `blocks.md` (block figures), `design-notes.md`, plots and layout pictures |
-| `tools/` | the Tcl behind the make targets, `crossings.toml`, and `layout_png.py` |
+| `tools/` | the Tcl behind the make targets (`merge_fingers.tcl` among them), `crossings.toml`, and `layout_png.py` |
 
 ## Known issues
 

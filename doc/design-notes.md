@@ -141,6 +141,26 @@ finished cells are in blocks.md.
   extraction. Fix: 8 fingers of 37.5 um a side (18 instances with the dummies):
   the VDTC bench took 25 % less CPU time at tt, with the same figures. The whole
   sign-off still takes about 240 CPU minutes, 37 minutes on 8 cores (README).
+- **The whole sign-off took 37 minutes on 8 cores, against CI's aim of 30**
+  (CI run of 2026-12-21, commit 9f54220: 240 CPU minutes). Cause: Magic's flat
+  extraction still gave every drawn finger an instance of its own (140
+  transistors in the core against 81 in its schematic); the function bench ran
+  30 us where every corner locks within 2 mV by 7.6 us; and the three
+  configurations ran one after another, each leaving cores idle at its end.
+  Fix: `make extract` merges the parallel fingers of each device into one
+  instance with `m` and `mult` (tools/merge_fingers.tcl; 83 transistors), the
+  function bench runs 15 us, and loop.toml runs beside revdtc.toml. On the
+  error bench at tt, sample 1, the merged netlist took 14.1 s instead of
+  18.9 s; with mismatch off, VOUT stayed within 0.37 mV of the unmerged
+  netlist's over the run (0.15 mV rms), and the core offset at ss_cold read
+  0.279 mV on both. The step bench at ff_cold gave 170.8 against 170.9 mV of
+  undershoot and 167.3 mV of overshoot on both.
+- **Merging fingers into one device of W = n w and nf = n failed at tt**:
+  ngspice stopped on a negative Vsat in the mirror (4 fingers of 1.25 um, l 10).
+  Cause: the kit's models are binned by the device's W, so W 5 with nf 4 takes a
+  bin that does not hold at 1.25 um a finger. Fix: each finger's own W with
+  `m = n`, and `mult = n`, from which the kit's model draws the mismatch of the
+  whole device.
 - **Magic DRC errors at the four corners of the pre stage's guard ring
   (mcon.1, mcon.2, met1.1).** Cause: with full via coverage the contact strips
   of two sides meet at a corner. Fix: 90 % coverage, and the metal-1 ring
