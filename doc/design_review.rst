@@ -10,9 +10,9 @@ runs named under the table.
 
 Runs named in the table:
 
-- **full run**: ``.ci/run`` on a clean clone, 2026-12-21 (23:48 UTC), which runs ``make test``:
-  every configuration in ``signoff/``, with the preprocessing stage and the VDTC extracted from
-  their layouts.
+- **full run**: ``.ci/run`` on a clean clone, 2026-12-22 (02:02 UTC, commit e8a36ae), which runs
+  ``make test``: every configuration in ``signoff/``, with the preprocessing stage and the VDTC
+  extracted from their layouts (Magic, each device's parallel fingers merged into one instance).
 - **core runs**: the core bench in that full run (``signoff/core.toml``, extracted) and
   ``signoff sim signoff/core.toml core --schematic``, 2026-12-21, every corner, VREF 1.2 V.
 - **vdtc runs**: ``signoff sim signoff/revdtc.toml vdtc``, extracted (2026-12-22) and with
@@ -39,7 +39,7 @@ Runs named in the table:
      - UP and DNB both run an overlap past the second crossing, as a PLL phase detector's
        reset delay; CP up/down matched.
      - core bench at +-0.5, +-1, +-2, +-20 mV; error row
-     - The pulse-width difference has the right sign at +-0.5 mV at every corner, on the schematic and on the extracted core (+0.081 / -0.110 ns at tt, extracted; core runs); error row worst 5.01 mV (ff_hot, sample 7; full run).
+     - The pulse-width difference has the right sign at +-0.5 mV at every corner, on the schematic and on the extracted core (+0.081 / -0.110 ns at tt, extracted; core runs); error row worst 6.81 mV (tt, sample 7; full run).
    * - DR2 a switched CP source disturbs the VDTC tail through a shared bias line
      - A 3-10 fC kick on a shared NB line cuts I_SS mid-conversion and shows as a 3-7 mV
        offset.
@@ -68,7 +68,7 @@ Runs named in the table:
        30 us, then 15 us once every corner locked within 2 mV by 7.6 us (CI run of
        2026-12-21, commit 9f54220).
      - function and startup rows; the startup bench prints the settling time
-     - Start-up row worst 0.54 mV (ff_hot); settled within 12 mV from 3.2 us (ff_cold) to 6.3 us (ss_cold; full run).
+     - Start-up row worst 0.55 mV (ff_hot); settled within 12 mV from 3.2 us (ff_cold) to 6.4 us (ss_cold; full run).
    * - DR6 a locally fitted pass device breaks the model's 20 % agreement
      - A gm fitted at 1 mA predicts 500-650 mV of undershoot, one at 10 mA 150-160 mV,
        against about 245 mV.
@@ -90,13 +90,13 @@ Runs named in the table:
      - Each sample starts with VG at its 1 mA value and VOUT = VREF + 15 mV, then 3 us before
        a 1 us average.
      - error row, 20 samples at each corner; ``make mc``, 200 samples
-     - Worst 5.01 mV on the extracted core (ff_hot, sample 7; full run) and 6.79 mV on the schematic (ss_cold, sample 11; schematic error run); 200 samples on the schematic: standard deviation 2.45 mV at tt and 2.50 mV at ff_cold, worst -6.72 mV (make mc).
+     - Worst 6.81 mV on the extracted core (tt, sample 7; full run) and 6.79 mV on the schematic (ss_cold, sample 11; schematic error run); 200 samples on the schematic: standard deviation 2.45 mV at tt and 2.50 mV at ff_cold, worst -6.72 mV (make mc).
    * - DR9 supply rejection at 100 kHz is 10-13 dB by construction
      - Cc holds VSG, so VOUT follows VIN until the loop acts; rejection is about the magnitude of 1 + T.
      - stretch row unmet
      - None now: a feed-forward from VIN to VG is the later option.
      - psrr bench at every corner (stretch)
-     - 9.2 dB (ss_hot) to 14.9 dB (ss_cold), unmet as predicted (full run).
+     - 9.4 dB (ss_hot) to 14.6 dB (ss_cold), unmet as predicted (full run).
    * - DR10 a runt reset when both detectors read high at a CLK rise
      - With each mirror current under about 0.84 uA for a whole period neither node crosses,
        so S rises straight from CKB and RSTB gets a 0.1-0.2 ns runt; evaluation starts from
@@ -123,7 +123,7 @@ Runs named in the table:
      - small-load-step bench (loopstep) at VREF 1.0 and 1.3 V, 0.1 and 20 mA, every corner:
        rows damping_light and damping_heavy of signoff/loop.toml; the model's part stays in
        the pending row ``model``
-     - At least 58.0 deg at ss_cold, VREF 1.0 V, 0.1 mA; lowest bound 49.2 deg (ff_hot, 0.1 mA, VREF 1.3 V), extracted core (full run).
+     - At least 52.1 deg at ss_cold, VREF 1.0 V, 0.1 mA (58.0 deg on the unmerged extraction, the same day: a ring the size of the light-load creep); lowest bound 48.5 deg (ff_hot, 0.1 mA, VREF 1.3 V), extracted core (full run).
    * - SR2 one clock phase can hide about 40 mV of undershoot or overshoot
      - A load step is not synchronous with CLK; a UP pulse that starts inside the edge, or
        one that starts only after it, moves the peak by tens of mV.
@@ -131,4 +131,4 @@ Runs named in the table:
      - The step bench launches both load edges at eight phases over one clock period and
        reports the worst of each figure with its phase.
      - step bench, rows undershoot, overshoot, settle_up, settle_down
-     - The eight phases spread the undershoot by 17-23 mV a corner; worst undershoot 249 mV (ff_hot, phase 0 ns), overshoot 244 mV (ss_hot, phase 62.5 ns), both within 300 mV (full run).
+     - The eight phases spread the undershoot by 16-23 mV a corner; worst undershoot 249 mV (ff_hot, phase 0 ns), overshoot 244 mV (ss_hot, phase 62.5 ns), both within 300 mV (full run).

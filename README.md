@@ -24,31 +24,32 @@ its clock generator and undershoot compensator.
 ## Results
 
 Every row is judged by `signoff run` in `make test`, the command that CI runs. The run named
-**full run** below is `.ci/run` on a clean clone of 2026-12-21, started at 23:48 UTC, which runs
-`make test`. Its transistor rows simulate the preprocessing stage and the VDTC from their
-extracted layouts (Magic, capacitance only), and the bias, charge pump and pass cell as
+**full run** below is `.ci/run` on a clean clone of 2026-12-22, started at 02:02 UTC on commit
+e8a36ae, which runs `make test`. Its transistor rows simulate the preprocessing stage and the
+VDTC from their extracted layouts (Magic, capacitance only, with the parallel fingers of each
+device merged into one instance by `make extract`), and the bias, charge pump and pass cell as
 schematics with estimated wire loads; "extracted core" below means that mix. The worst figure
 over the five corners is given with the place where it falls. The **schematic error run** is
 `signoff sim signoff/revdtc.toml error --schematic`, the same 20 seeds a corner on the
-schematics alone, of the same day.
+schematics alone, of 2026-12-21.
 
 | row | limit | worst figure | where | from | run |
 |---|---|---|---|---|---|
 | function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.12 mV | tt | extracted core | full run |
 | function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.02 mV | ff_hot, VREF 1.0 V | extracted core | full run |
-| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 5.01 mV | ff_hot, sample 7 | extracted core | full run |
+| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 6.81 mV | tt, sample 7 | extracted core | full run |
 | error, the same seeds | <= 10 mV | 6.79 mV | ss_cold, sample 11 | schematic | schematic error run |
-| load_reg: 0.1 to 20 mA | <= 12 mV | 2.01 mV | ff_hot | extracted core | full run |
+| load_reg: 0.1 to 20 mA | <= 12 mV | 1.96 mV | ff_hot | extracted core | full run |
 | undershoot: 1 to 10 mA in 100 ns | <= 300 mV | 249 mV | ff_hot, phase 0 ns | extracted core | full run |
 | overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 244 mV | ss_hot, phase 62.5 ns | extracted core | full run |
-| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.59 mV | ff_hot, phase 87.5 ns | extracted core | full run |
-| settle_down | <= 12 mV | 0.24 mV | tt, phase 50 ns | extracted core | full run |
+| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.65 mV | ff_hot, phase 62.5 ns | extracted core | full run |
+| settle_down | <= 12 mV | 0.32 mV | tt, phase 50 ns | extracted core | full run |
 | iq: ground current at 0.1 mA, bias included | <= 40 uA | 27.7 uA | tt | extracted core | full run |
-| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 0.54 mV | ff_hot | extracted core | full run |
+| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 0.55 mV | ff_hot | extracted core | full run |
 | pm_light, pm_heavy: phase margin at 0.1 and 20 mA | >= 45 deg | not measured | | model, not built | |
 | undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208 mV | tt, phase 0 ns | extracted core | full run |
 | model_agreement_pct: the model's typical undershoot against the transistors' | <= 20 % | not measured | | model, not built | |
-| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 9.2 dB, unmet | ss_hot | extracted core | full run |
+| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 9.4 dB, unmet | ss_hot | extracted core | full run |
 | undershoot_stretch | <= 200 mV | 249 mV, unmet | ff_hot, phase 0 ns | extracted core | full run |
 
 The step rows are the worst over eight clock phases (0 to 87.5 ns after a clock rise); the
@@ -57,13 +58,16 @@ alone (`signoff/core.toml`) is DRC clean in the kit's KLayout deck and in Magic'
 matches its schematic in LVS, and holds its input-referred offset within 0.28 mV (ss_cold;
 0.18 mV on the schematic) against 3 mV at every corner (SIGNOFF PASS, full run). The loop's
 damping on transistors (`signoff/loop.toml`), read from the ringing after a 10 % load step at
-VREF 1.0 and 1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least 49 deg of
-equivalent phase margin (ff_hot, 0.1 mA, VREF 1.3 V) against 45 deg, and at least 58 deg at
-ss_cold, VREF 1.0 V (SIGNOFF PASS, full run).
+VREF 1.0 and 1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least 48 deg of
+equivalent phase margin (ff_hot, 0.1 mA, VREF 1.3 V) against 45 deg, and at least 52 deg at
+ss_cold, VREF 1.0 V, 0.1 mA (SIGNOFF PASS, full run; the same point read 58 deg on the
+unmerged extraction the same day, as its ring of 0.1-0.3 mV is the size of the light-load
+creep: doc/blocks.md).
 
 On the error row the schematic and the extracted core spread alike (a standard deviation of
-2.1-2.4 mV at every corner on both); their worst samples differ because the extracted netlist's
-finger instances draw other values from the same seeds (doc/blocks.md). The
+2.1-2.5 mV on the schematic and 2.2-2.6 mV on the extracted core at every corner); their worst
+samples differ because the two netlists hold other device instances, which draw other values
+from the same seeds (doc/blocks.md). The
 200-sample mismatch record of `make mc` and every block's figures, at the corners and at the
 crossings of the ranges, are in `doc/blocks.md`.
 
@@ -86,8 +90,8 @@ The waveforms of the typical function and step benches, on the extracted core, a
 | `make crossings` | each block's bench at the crossings of the ranges, outside CI, into `build/crossings/` |
 | `make mc` | the error bench with 200 mismatch samples at tt and ff_cold, outside CI, into `build/mc/` |
 
-`make test` is the test command that CI runs (`.ci/run`). The full run took 37 minutes on 8 cores
-(2242 s of sign-off, as `make test` prints it), while three low-priority schematic runs shared the machine.
+`make test` is the test command that CI runs (`.ci/run`). The full run took 19 minutes on 8 cores
+(1151 s in all, 1145 s of it the sign-off, as `make test` prints it).
 
 ## Ports
 
@@ -145,10 +149,6 @@ Dated 2026-12-22.
   with the transistors are not measured.
 - Only the preprocessing stage and the VDTC are drawn. The charge pump, bias and pass cell are
   schematics with estimated wire loads, and the top cell keeps its estimated routing loads.
-- The whole sign-off took 37 minutes on 8 cores in the full run, against CI's aim of 30 minutes
-  (240 CPU minutes). The extracted core simulates about twice as slowly as its schematic, because
-  each finger of the drawn devices is an instance of its own in the flat extraction, and the
-  eight-phase step bench alone runs about 25 minutes at the fast corners.
 - Supply rejection at 100 kHz is 9.2-14.9 dB against the 20 dB stretch row. With VG tied to
   VOUT by Cc, the output follows VIN until the loop acts, so rejection is about \|1 + T\| at
   100 kHz; a feed-forward from VIN to VG is the planned remedy.

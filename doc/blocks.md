@@ -268,6 +268,22 @@ its rows at ss_cold, ss_hot and ff_hot), every bound is again at least 45 deg:
 | ss_hot | at least 62.4 (floor 0.31 of 5.8 mV) | 63.9, at least 60.9 (ratio 0.055) | at least 70.8 | at least 70.6 |
 | ff_hot | at least 61.0 (floor 0.46 of 5.8 mV) | at least 49.2 (floor 0.56 of 5.0 mV) | at least 71.2 | at least 73.8 |
 
+On the extracted core with the fingers merged (`make extract`), in the full run of 2026-12-22
+(02:02 UTC, commit e8a36ae, `signoff run signoff/loop.toml`), every bound is again at least
+45 deg:
+
+| corner | 0.1 mA, VREF 1.0 V | 0.1 mA, VREF 1.3 V | 20 mA, VREF 1.0 V | 20 mA, VREF 1.3 V |
+|---|---|---|---|---|
+| ss_cold | 60.5, at least 52.1 (ratio 0.084) | 65.0, at least 61.1 (ratio 0.047) | at least 71.8 | at least 72.1 |
+| ss_hot | at least 61.5 (floor 0.32 of 5.8 mV) | 65.1, at least 59.7 (ratio 0.046) | at least 71.0 | at least 71.2 |
+| ff_hot | at least 64.5 (floor 0.34 of 6.6 mV) | 54.9, at least 48.5 (ratio 0.134) | at least 70.3 | at least 73.0 |
+
+The point at ss_cold, VREF 1.0 V, 0.1 mA moved from a bound of 58.0 to 52.1 deg. The same deck at
+that point on the unmerged extraction, the same day (`signoff sim` with the layout keys alone),
+read 58.0 deg again with a ring of 0.11 mV, where the merged netlist rings 0.31 mV, both against
+a floor of 0.28 mV: the ring is the size of the light-load creep, so this point carries several
+degrees of scatter between netlists that agree elsewhere within 0.4 mV.
+
 ## Output error under mismatch (make mc)
 
 The error bench (1 mA, started near lock, 1 us average) with 200 mismatch samples at tt and at
@@ -290,18 +306,23 @@ worst at ff_cold.
 
 ### The error row, schematic and extracted core
 
-The sign-off's 20 samples a corner, on the same seeds: `signoff sim signoff/revdtc.toml error
---schematic` (2026-12-21) and the full run's error row on the extracted core (2026-12-21, 23:48
-UTC). VOUT - VREF, signed, in mV; each pair is schematic / extracted.
+The sign-off's 20 samples a corner, on the same seeds, three ways: `signoff sim
+signoff/revdtc.toml error --schematic` (2026-12-21); the error row of the CI run of 2026-12-21
+(23:48 UTC, commit 9f54220) on Magic's extraction, with every drawn finger an instance of its
+own; and the error row of the CI run of 2026-12-22 (02:02 UTC, commit e8a36ae) on the same
+extraction with the fingers of each device merged into one instance (`make extract`).
+VOUT - VREF, signed, in mV; each triple is schematic / fingers / merged.
 
 | corner | worst sample, magnitude | mean | standard deviation |
 |---|---|---|---|
-| tt | 6.10 (sample 11) / 4.41 (sample 7) | +0.01 / +0.41 | 2.17 / 2.16 |
-| ss_cold | 6.79 (sample 11) / 4.51 (sample 7) | +0.07 / +0.48 | 2.40 / 2.30 |
-| ss_hot | 6.59 (sample 14) / 4.50 (sample 7) | +0.68 / +0.76 | 2.48 / 2.43 |
-| ff_cold | 6.54 (sample 11) / 4.89 (sample 7) | -0.49 / +0.44 | 2.14 / 2.31 |
-| ff_hot | 5.19 (sample 11) / 5.01 (sample 7) | +0.22 / +0.56 | 2.08 / 2.28 |
+| tt | 6.10 (sample 11) / 4.41 (sample 7) / 6.81 (sample 7) | +0.01 / +0.41 / -0.12 | 2.17 / 2.16 / 2.39 |
+| ss_cold | 6.79 (sample 11) / 4.51 (sample 7) / 6.80 (sample 7) | +0.07 / +0.48 / -0.02 | 2.40 / 2.30 / 2.63 |
+| ss_hot | 6.59 (sample 14) / 4.50 (sample 7) / 6.79 (sample 7) | +0.68 / +0.76 / +0.30 | 2.48 / 2.43 / 2.50 |
+| ff_cold | 6.54 (sample 11) / 4.89 (sample 7) / 6.17 (sample 7) | -0.49 / +0.44 / -0.24 | 2.14 / 2.31 / 2.32 |
+| ff_hot | 5.19 (sample 11) / 5.01 (sample 7) / 5.69 (sample 7) | +0.22 / +0.56 / -0.02 | 2.08 / 2.28 / 2.21 |
 
-The spread is the same on both. The worst samples differ because the extracted netlist holds
-other device instances (one a drawn finger), which draw other values from the same seeds.
+The spread is the same all three ways, as it must be: a merged device of n fingers draws its
+mismatch once, from its whole W (the kit's model reads `mult`), where n fingers draw n values
+that average. The worst samples differ because the netlists hold other device instances, which
+draw other values from the same seeds.
 

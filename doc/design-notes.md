@@ -154,7 +154,8 @@ finished cells are in blocks.md.
   18.9 s; with mismatch off, VOUT stayed within 0.37 mV of the unmerged
   netlist's over the run (0.15 mV rms), and the core offset at ss_cold read
   0.279 mV on both. The step bench at ff_cold gave 170.8 against 170.9 mV of
-  undershoot and 167.3 mV of overshoot on both.
+  undershoot and 167.3 mV of overshoot on both. The CI run of 2026-12-22 (commit
+  e8a36ae) then took 19 minutes (1151 s, 1145 s of it the sign-off).
 - **Merging fingers into one device of W = n w and nf = n failed at tt**:
   ngspice stopped on a negative Vsat in the mirror (4 fingers of 1.25 um, l 10).
   Cause: the kit's models are binned by the device's W, so W 5 with nf 4 takes a
