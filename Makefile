@@ -6,17 +6,36 @@ PYTHON_EXE ?= python3
 CELLS := revdtc_pre revdtc_vdtc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test test-measure layout extract layout-png signoff bench plots crossings mc
+.PHONY: sim test test-measure test-model model model-params layout extract layout-png signoff bench plots datasheet-plots crossings mc
 
 # function bench at typical
 sim:
 	signoff sim $(CONFIG) function --corner tt
 
-test: test-measure layout extract signoff
+test: test-measure test-model model layout extract signoff
 
 test-measure:
 	tclsh tests/measure.test.tcl
 	tclsh tests/merge_fingers.test.tcl
+	tclsh tests/datasheet_plots.test.tcl
+	tclsh tests/model_bench.test.tcl
+
+# the real-number model's own tests: the loop against the closed form, with each of
+# K_PRE, K_VDTC, I_CP, fs and Cc doubled in turn to show that the test catches it
+test-model:
+	tclsh tests/model/run.tcl -doubled
+
+# the model alone for the chip team, in Icarus: start-up, both load steps and a VREF
+# change on model/params/tt.txt, each figure beside its limit
+model:
+	tclsh model/run_chip.tcl
+
+# the model's parameter file at tt for the chip team, from the model bench's
+# block decks (generated; commit it with the run it names in its header)
+model-params: extract
+	signoff sim $(CONFIG) model_params --corner tt --out build/model_params
+	mkdir -p model/params
+	cp build/model_params/spec/model_params/tt/params_vref1.2.txt model/params/tt.txt
 
 # drawn cells, rebuilt from their scripts every time into build/layout
 layout:
@@ -57,6 +76,16 @@ bench:
 # datasheet plots (needs gnuplot)
 plots:
 	tclsh tools/plots.tcl
+
+# the datasheet's plots from their runs: the step at the worst corner of the
+# undershoot row, the load curve at tt, the mismatch record of `make mc`
+# (build/mc) and the model's loop gain at tt (needs gnuplot)
+datasheet-plots:
+	signoff sim $(CONFIG) step --corner ff_hot --out build/datasheet/step
+	signoff sim $(CONFIG) loadcurve --corner tt --out build/datasheet/loadcurve
+	signoff sim $(CONFIG) model --corner tt --out build/datasheet/model
+	tclsh tools/datasheet_plots.tcl step_worst build/datasheet/step loadreg build/datasheet/loadcurve \
+	    error_mc build/mc model_loop build/datasheet/model/spec/model/tt
 
 # block benches at the crossings of the ranges, outside CI (about 8 minutes on
 # 3 cores); writes build/crossings/table.md

@@ -1,0 +1,3 @@
+model test deck without vref
+Vvin vsrc 0 {vdd}
+.end

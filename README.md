@@ -81,12 +81,16 @@ The waveforms of the typical function and step benches, on the extracted core, a
 | command | what it does |
 |---|---|
 | `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv` |
-| `make test` | the measurement and merge tests, `make layout`, `make extract`, then `signoff run` on each configuration in `signoff/` (core.toml first, then loop.toml and revdtc.toml at the same time), then `signoff/pending` |
+| `make test` | the measurement, merge, plot and model-bench tests, the model's own tests (`make test-model`), the chip team's model bench (`make model`), `make layout`, `make extract`, then `signoff run` on each configuration in `signoff/` (core.toml first, then loop.toml and revdtc.toml at the same time), then `signoff/pending` |
+| `make test-model` | the real-number model's own tests in Icarus: the loop against the closed form of the published design's Section IV, each of K_PRE, K_VDTC, I_CP, fs and Cc doubled in turn, the pass table, the pulse charge, the parameter reader |
+| `make model` | the model alone for the chip team (`model/tb_chip.sv` on `model/params/tt.txt`): start-up, both load steps and a VREF change, each figure beside its limit; fails on a miss or an unknown output |
+| `make model-params` | reruns the model bench's block decks at tt and writes `model/params/tt.txt` |
 | `make layout` | runs the two Magic scripts in `layout/` into `build/layout/*.gds` |
 | `make extract` | Magic's extraction of the two drawn cells (`signoff extract`), with each device's parallel fingers merged into one instance, into `build/extracted/*.merged.spice`, the netlists the sign-off simulates |
 | `make layout-png` | draws the two cells to `doc/*.png` (needs the klayout module, `PYTHON_EXE`) |
 | `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
 | `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `doc/` |
+| `make datasheet-plots` | reruns the step bench at ff_hot, the load curve and the model bench at tt, and draws the datasheet's plots in `doc/` from them and from the `make mc` record |
 | `make crossings` | each block's bench at the crossings of the ranges, outside CI, into `build/crossings/` |
 | `make mc` | the error bench with 200 mismatch samples at tt and ff_cold, outside CI, into `build/mc/` |
 
@@ -127,29 +131,36 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 - ngspice 45 with the sky130A kit under `$PDK_ROOT`, Tcl 8.6 (`tclsh`), GNU make.
 - Magic 8.3 with the kit's device generators, netgen and KLayout, which `signoff` runs for DRC,
   LVS and extraction; KLayout's Python module, for `make layout-png` only.
-- gnuplot, for `make plots` only (Debian's `gnuplot-nox`).
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`), for the model.
+- gnuplot (Debian's `gnuplot-nox`), for the plots and the plot tests.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top `revdtc` |
-| `benches/` | plain ngspice decks, one a bench; `measure.tcl` and `post.tcl`, the measurements every bench uses |
+| `model/` | the real-number SystemVerilog model `revdtc.sv`, its benches (`tb_pm.sv`, `tb_step.sv`, `tb_chip.sv`), their measurements (`revdtc_meas.sv`), and `params/tt.txt`, the typical parameter file that the model bench generated |
+| `benches/` | plain ngspice decks, one a bench; `measure.tcl` and `post.tcl`, the measurements every bench uses; `model.tcl`, the model bench, with its block decks in `benches/model/` |
 | `layout/` | one Magic Tcl script a drawn cell: `revdtc_pre.tcl`, `revdtc_vdtc.tcl` |
 | `signoff/` | `revdtc.toml`, the locked `revdtc.limits.toml` copy, `core.toml` (the drawn core), `loop.toml` (loop damping), `pending` |
 | `tests/` | tests of the measurements and of the finger merge, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` (review findings and their tests), `blocks.md` (block figures), `design-notes.md`, plots and layout pictures |
-| `tools/` | the Tcl behind the make targets (`merge_fingers.tcl` among them), `crossings.toml`, and `layout_png.py` |
+| `doc/` | `datasheet.md`, `design_review.rst` (review findings and their tests), `blocks.md` (block figures), `design-notes.md`, plots and layout pictures |
+| `tools/` | the Tcl behind the make targets (`merge_fingers.tcl` and `datasheet_plots.tcl` among them), `crossings.toml`, and `layout_png.py` |
 
 ## Known issues
 
 Dated 2026-12-22.
 
-- The real-number model does not exist yet, so the phase-margin rows and the model's agreement
-  with the transistors are not measured.
+- When VIN sags into dropout (1.2 V at 10 mA) and returns, VOUT overshoots by 434 mV at tt
+  (300 mV at ss_hot) and is back within 12 mV 1.7-2.1 us after VIN: while VIN is low the loop
+  drives VG down to VSS (vinsag bench, outside the conditions; doc/datasheet.md).
+- The model holds its parameters at one VIN, VREF and the nominal 1 uA bias: IBIAS only
+  enables its core (below 0.5 uA no pulse), a start-up from a VIN ramp is outside it, and its
+  pump loses current only in the last 50 mV to either rail, where the block keeps 77-94 % of
+  its current 150 mV from them.
 - Only the preprocessing stage and the VDTC are drawn. The charge pump, bias and pass cell are
   schematics with estimated wire loads, and the top cell keeps its estimated routing loads.
-- Supply rejection at 100 kHz is 9.2-14.9 dB against the 20 dB stretch row. With VG tied to
+- Supply rejection at 100 kHz is 9.4-14.6 dB against the 20 dB stretch row. With VG tied to
   VOUT by Cc, the output follows VIN until the loop acts, so rejection is about \|1 + T\| at
   100 kHz; a feed-forward from VIN to VG is the planned remedy.
 - The undershoot over eight clock phases reaches 249 mV at ff_hot and ss_hot against the
@@ -163,12 +174,14 @@ Dated 2026-12-22.
   drops back, with or without a load step. At ff_hot, VREF 1.0 V and 0.1 mA it settles about
   6 mV above VREF with no mismatch (a schematic run); no row covers that point. The pump's net
   charge with VG near VIN is the first suspect.
-- At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output settles
-  into the VDTC pair in 291 ns. The loop's damping there still reads at least 58 deg on the
-  extracted core; the model's phase margin must be checked at that point.
+- At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output pole falls
+  to 2.9 MHz (the model bench's pre deck). The loop's damping there reads at least 52 deg on the
+  extracted core, and the model, which carries the pole, gives 71.5 deg of phase margin at
+  0.1 mA (a trial run of the model bench at ss_cold, 2026-12-22).
 - The charge pump's net charge per cycle reaches about 4 fC at ss_hot with VG 0.3 V below VIN,
   against a 2 fC block budget (sub-threshold creep of the switched stack nodes).
 - At the fast-hot crossing at 1.62 V the VDTC's gain is 0.11 ns/mV against about 0.3 planned.
 - Copies made with m= on a kit device draw about the mismatch of one unit, so the pass cell,
   the pump units and the VDTC tail (schematic) are simulated with more mismatch than a real
-  array has. The drawn fingers of the extracted core each draw their own.
+  array has. The drawn fingers of the extracted core are merged into one device with `m` and
+  `mult`, from which the kit's model draws the mismatch of the whole device.

@@ -214,3 +214,46 @@ finished cells are in blocks.md.
   after each pulse the stack nodes keep charging slowly from VG through the unit
   and cascode (sub-threshold creep), and near a rail VG clips that creep on one
   side only; it grows with unit area and temperature. Open.
+
+## Real-number model and its bench
+
+- **The first model took 95 us of Icarus time per 0.1 ns step** (20 us of loop in
+  20 s), so a phase-margin run would have taken minutes at every corner. Cause:
+  vvp interprets every real operation and allocates a frame for each automatic
+  call over dynamic arrays. Fix: fixed-size tables, static calls in the step,
+  the clock rise taken inside the step at its own time, and a 0.5 ns step, which
+  the exact pump charge allows: against 0.1 ns it moved the undershoot of a
+  stand-in table by at most 0.24 mV over the eight phases, and the test loop's
+  margin by 0.02 deg against 0.25 ns (model tests, 2026-12-22).
+- **The phase-margin bench refused to run** ("step does not divide the
+  sampling"). Cause: Icarus's `int'()` rounds to nearest, so `int'(x + 0.5)` was
+  one too many. Fix: plain `int'()`, in the window averages too.
+- **The pass deck lost its capacitance figures between analyses** ("&cgg: no
+  such variable"). Cause: each ngspice analysis makes a new plot, and vectors
+  made with `let` stay in the old one. Fix: the values travel in `set`
+  variables.
+- **The model bench did not see ngspice's error lines.** Cause: in a Tcl regular
+  expression `\b` is a backspace, not a word boundary. Fix: `\y`; the bench's
+  test "model: error line" caught it.
+- **With Cc entered 10x small the model bench stopped with an error, so the
+  planted fault was a crash, not a catch.** Cause: at 20 mA the loop gain stayed
+  above 0 dB up to the highest tone, 2 MHz, and the margin bench stopped there.
+  Fix: tones up to fs/3 (3.3 MHz), where the fault's crossover shows (44 deg at
+  20 mA, tt); where |T| stays above 1 even there, the bench prints
+  `pm_20ma_deg: not measured` and no figure, so that its row fails for want of
+  it. With the fault, pm_light reads 12.9 deg at ss_cold and 19.3 deg at tt
+  (`signoff sim` on a patched copy, 2026-12-22).
+
+## Outside the conditions
+
+- **VOUT overshoots 434 mV (tt) when VIN returns from a sag into dropout.** With
+  VIN at 1.2 V the pass device cannot hold VOUT, so the loop drives VG down to
+  17 mV; when VIN comes back in 1 us, VOUT follows it (1.634 V peak) until the
+  pump slews VG up again, and it is back within 12 mV 1.7 us after VIN (vinsag
+  bench, tt; 300 mV and 2.1 us at ss_hot; 2026-12-22). Open: a floor on VG or an
+  UP block near the rail would cut it; the datasheet states the behaviour.
+- **The load-curve deck stopped on "figure 'err_0_mv' is requested twice".**
+  Cause: ngspice's `foreach` reads a word that starts with a digit (`0p1ma`) as a
+  number. Fix: one explicit line a plateau.
+- **The mismatch histogram failed on a gnuplot "empty y range" warning** when
+  every bin held the same count (a test input). Fix: `set yrange [0:*]`.
