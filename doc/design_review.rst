@@ -10,9 +10,10 @@ runs named under the table.
 
 Runs named in the table:
 
-- **full run**: ``.ci/run`` on a clean clone, 2026-12-22 (02:02 UTC, commit e8a36ae), which runs
+- **full run**: ``.ci/run`` on a clean clone, 2026-12-22 (03:13 UTC, commit bd916bd), which runs
   ``make test``: every configuration in ``signoff/``, with the preprocessing stage and the VDTC
-  extracted from their layouts (Magic, each device's parallel fingers merged into one instance).
+  extracted from their layouts (Magic, each device's parallel fingers merged into one instance),
+  and the real-number model on parameters from block decks at each corner.
 - **core runs**: the core bench in that full run (``signoff/core.toml``, extracted) and
   ``signoff sim signoff/core.toml core --schematic``, 2026-12-21, every corner, VREF 1.2 V.
 - **vdtc runs**: ``signoff sim signoff/revdtc.toml vdtc``, extracted (2026-12-22) and with
@@ -76,14 +77,16 @@ Runs named in the table:
      - One large-signal table I(VSG, VSD) and C_gate(VSG) from a DC sweep of revdtc_pass;
        load edges at the same clock phases as the step bench.
      - goal model_agreement_pct
-     - The model is not built yet (signoff/pending). The transistors give 208 mV at tt, the worst of eight clock phases (full run).
+     - Model 203 mV against 208 mV on the transistors at tt, both the worst of eight clock phases at phase 0 ns: 2.3 % apart (full run).
    * - DR7 phase margin by breaking the loop means nothing
      - With the CP integrator open the residual error drifts VG and moves the output pole 6x.
      - phase-margin rows
      - Middlebrook series injection inside the closed model loop, charge delivered as
        Q = I_CP T.
-     - rows pm_light, pm_heavy; the model's unit test against the closed form
-     - The model is not built yet (signoff/pending).
+     - rows pm_light, pm_heavy; the model's unit test against the closed form (``make
+       test-model``), with each of K_PRE, K_VDTC, I_CP, fs and Cc doubled in turn; fault
+       small_cc (Cc entered 10x small)
+     - Worst 72.6 deg at 0.1 mA and 85.6 deg at 20 mA (ss_cold; full run). Test loop: 361.7 kHz and 62.3 deg against 362.3 kHz and 62.5 deg closed form; each doubling moves the crossover by 48-77 % and is caught. With Cc 10x small pm_light reads 12.9-25.1 deg (full run).
    * - DR8 an error bench started at lock hides the dead zone and leakage
      - From VOUT = VREF a sample inside the dead zone never pulses.
      - error row reads low
@@ -121,9 +124,10 @@ Runs named in the table:
      - phase margin at low VREF
      - None needed on transistors, where the damping holds; matched MIM capacitors across the followers (about 0.4 pF, sized to K_PRE) were tried on a copy and moved the bounds only within the scatter of the light-load creep. The model must carry the stage's own response.
      - small-load-step bench (loopstep) at VREF 1.0 and 1.3 V, 0.1 and 20 mA, every corner:
-       rows damping_light and damping_heavy of signoff/loop.toml; the model's part stays in
-       the pending row ``model``
-     - At least 52.1 deg at ss_cold, VREF 1.0 V, 0.1 mA (58.0 deg on the unmerged extraction, the same day: a ring the size of the light-load creep); lowest bound 48.5 deg (ff_hot, 0.1 mA, VREF 1.3 V), extracted core (full run).
+       rows damping_light and damping_heavy of signoff/loop.toml; the model carries the
+       stage's own pole from its AC response at each corner and VREF, and the model bench
+       prints the margin at VREF 1.0 and 1.3 V
+     - Transistors: at least 52.1 deg at ss_cold, VREF 1.0 V, 0.1 mA (58.0 deg on the unmerged extraction, the same day: a ring the size of the light-load creep); lowest bound 48.5 deg (ff_hot, 0.1 mA, VREF 1.3 V), extracted core. Model: the pole falls to 2.9 MHz at ss_cold, VREF 1.0 V, and the margin there is 71.5 deg at 0.1 mA, 81.8 deg at 20 mA (full run).
    * - SR2 one clock phase can hide about 40 mV of undershoot or overshoot
      - A load step is not synchronous with CLK; a UP pulse that starts inside the edge, or
        one that starts only after it, moves the peak by tens of mV.

@@ -14,38 +14,7 @@ set scratch [file join $root build tests datasheet_plots]
 file delete -force $scratch
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc near {name got want tol} {
-    global passed failed
-    if {[string is double -strict $got] && abs($got - $want) <= $tol} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: got $got, want $want (within $tol)"
-    }
-}
-
-proc same {name got want} {
-    global passed failed
-    if {$got eq $want} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: got '$got', want '$want'"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: expected an error like '$pattern', got '$message'"
-    }
-}
+source [file join $root tests check.tcl]
 
 # A signoff sim folder of one bench: spec/BENCH/CORNER/{post.log, WAVE,
 # cells.spice} from case files; files is a list of corner, post.log case, wave

@@ -9,28 +9,7 @@ set scratch [file join $root build tests measure]
 file delete -force $scratch
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc near {name got want tol} {
-    global passed failed
-    if {[string is double -strict $got] && abs($got - $want) <= $tol} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: got $got, want $want (within $tol)"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: expected an error like '$pattern', got '$message'"
-    }
-}
+source [file join $root tests check.tcl]
 
 # Writes a wave file sampled from a Tcl expression of t.
 proc write_wave {path names n tend expressions} {

@@ -24,8 +24,10 @@ its clock generator and undershoot compensator.
 ## Results
 
 Every row is judged by `signoff run` in `make test`, the command that CI runs. The run named
-**full run** below is `.ci/run` on a clean clone of 2026-12-22, started at 02:02 UTC on commit
-e8a36ae, which runs `make test`. Its transistor rows simulate the preprocessing stage and the
+**full run** below is `.ci/run` on a clean clone of 2026-12-22, started at 03:13 UTC on commit
+bd916bd, which runs `make test` (SIGNOFF PASS on all three configurations). The model's figures
+come from the real-number model, its parameters from block decks run on the same netlists at the
+same corner. Its transistor rows simulate the preprocessing stage and the
 VDTC from their extracted layouts (Magic, capacitance only, with the parallel fingers of each
 device merged into one instance by `make extract`), and the bias, charge pump and pass cell as
 schematics with estimated wire loads; "extracted core" below means that mix. The worst figure
@@ -46,9 +48,10 @@ schematics alone, of 2026-12-21.
 | settle_down | <= 12 mV | 0.32 mV | tt, phase 50 ns | extracted core | full run |
 | iq: ground current at 0.1 mA, bias included | <= 40 uA | 27.7 uA | tt | extracted core | full run |
 | startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 0.55 mV | ff_hot | extracted core | full run |
-| pm_light, pm_heavy: phase margin at 0.1 and 20 mA | >= 45 deg | not measured | | model, not built | |
+| pm_light: phase margin at 0.1 mA | >= 45 deg | 72.6 deg | ss_cold | model | full run |
+| pm_heavy: phase margin at 20 mA | >= 45 deg | 85.6 deg | ss_cold | model | full run |
 | undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208 mV | tt, phase 0 ns | extracted core | full run |
-| model_agreement_pct: the model's typical undershoot against the transistors' | <= 20 % | not measured | | model, not built | |
+| model_agreement_pct: the model's typical undershoot (203 mV) against the transistors' | <= 20 % | 2.3 % | tt, phase 0 ns | model and extracted core | full run |
 | psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 9.4 dB, unmet | ss_hot | extracted core | full run |
 | undershoot_stretch | <= 200 mV | 249 mV, unmet | ff_hot, phase 0 ns | extracted core | full run |
 
@@ -73,8 +76,11 @@ crossings of the ranges, are in `doc/blocks.md`.
 
 The waveforms of the typical function and step benches, on the extracted core, are in
 `doc/function_tt.png` and `doc/step_tt.png` (`make plots`, 2026-12-22); the drawn cells are in `doc/revdtc_pre.png` and
-`doc/revdtc_vdtc.png` (`make layout-png`). The open items, each with its reason, are in
-`signoff/pending`, which `make test` prints.
+`doc/revdtc_vdtc.png` (`make layout-png`). The datasheet, `doc/datasheet.md`, holds the
+model's phase margins at every corner and set point beside the transistors' damping, the main
+curves, the changes from the published design and what the project's benches show outside the
+conditions. `signoff/pending`, which `make test` prints, holds no open row today; its comments
+list the stretch rows that stay unmet and the budgets of the plan that are missed.
 
 ## Commands
 
@@ -94,8 +100,8 @@ The waveforms of the typical function and step benches, on the extracted core, a
 | `make crossings` | each block's bench at the crossings of the ranges, outside CI, into `build/crossings/` |
 | `make mc` | the error bench with 200 mismatch samples at tt and ff_cold, outside CI, into `build/mc/` |
 
-`make test` is the test command that CI runs (`.ci/run`). The full run took 19 minutes on 8 cores
-(1151 s in all, 1145 s of it the sign-off, as `make test` prints it).
+`make test` is the test command that CI runs (`.ci/run`). The full run took 26 minutes on 8 cores
+(1572 s in all, 1466 s of it the sign-off, as `make test` prints it).
 
 ## Ports
 

@@ -326,3 +326,24 @@ mismatch once, from its whole W (the kit's model reads `mult`), where n fingers 
 that average. The worst samples differ because the netlists hold other device instances, which
 draw other values from the same seeds.
 
+
+## The model's block parameters (model bench)
+
+The model bench (`benches/model.tcl`, a command bench of signoff/revdtc.toml) runs four block
+decks on the sign-off's netlist at each corner (benches/model/: the preprocessing stage into
+the VDTC pair, the core with the bias and pump, the pump alone, the pass cell's DC table and
+gate capacitance) and writes the model's parameter files. Run: the full run of 2026-12-22
+(03:13 UTC, commit bd916bd), extracted core, VREF 1.2 V unless stated.
+
+| corner | K_PRE | K_PRE / pole at VREF 1.0 V (MHz) | K_PRE K_VDTC (ns/mV) | V_OS (mV) | t_first (ns) | t_overlap (ns) | I_up / I_dn (uA) | Cc (pF) | C_gate at 0.1 / 20 mA (pF) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.675 | 0.592 / 11.2 | 0.173 | -0.11 | 19.1 | 2.20 | 9.26 / 9.51 | 8.16 | 0.98 / 1.32 |
+| ss_cold | 0.624 | 0.545 / 2.9 | 0.238 | -0.30 | 25.5 | 3.19 | 8.82 / 9.16 | 9.19 | 0.99 / 1.31 |
+| ss_hot | 0.681 | 0.604 / 12.1 | 0.143 | -0.28 | 20.7 | 3.44 | 9.04 / 9.51 | 9.20 | 0.91 / 1.27 |
+| ff_cold | 0.660 | 0.574 / 9.2 | 0.191 | -0.01 | 17.9 | 1.42 | 9.47 / 9.46 | 7.16 | 1.09 / 1.38 |
+| ff_hot | 0.703 | 0.640 / 21.3 | 0.116 | +0.11 | 15.1 | 1.73 | 9.41 / 9.77 | 7.17 | 1.01 / 1.35 |
+
+t_overlap is the charge-equivalent width of the shorter pulse at zero input. Cc is read as the
+VG-VOUT capacitance where the pass cell carries 1 mA, and C_gate is the rest of the gate's
+capacitance at each VSG. The model's phase margins from these parameters, and their comparison
+with the transistors' damping, are in the datasheet.

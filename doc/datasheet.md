@@ -51,7 +51,81 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 
 ## Figures
 
-RESULTS
+Every figure below comes from one run unless it names another: **full run** is `.ci/run` on a
+clean clone of 2026-12-22, started 03:13 UTC on commit bd916bd, which runs `make test`
+(SIGNOFF PASS on all three configurations). "Extracted core" means the transistor-level
+regulator with the preprocessing stage and the VDTC from their extracted layouts (Magic,
+capacitance only, each device's fingers merged into one instance) and the bias, charge pump and
+pass cell as schematics with estimated wire loads; "model" means the real-number model, its
+parameters from block decks run on that netlist at the same corner. The worst figure over the
+five corners is given with its corner.
+
+| row | limit | worst | where | from | run |
+|---|---|---|---|---|---|
+| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.12 mV | tt | extracted core | full run |
+| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.02 mV | ff_hot, VREF 1.0 V | extracted core | full run |
+| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 6.81 mV | tt, sample 7 | extracted core | full run |
+| load_reg: 0.1 to 20 mA | <= 12 mV | 1.96 mV | ff_hot | extracted core | full run |
+| undershoot: 1 to 10 mA in 100 ns, worst of eight clock phases | <= 300 mV | 249 mV | ff_hot, phase 0 ns | extracted core | full run |
+| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 244 mV | ss_hot, phase 62.5 ns | extracted core | full run |
+| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.65 mV | ff_hot, phase 62.5 ns | extracted core | full run |
+| settle_down | <= 12 mV | 0.32 mV | tt, phase 50 ns | extracted core | full run |
+| iq: ground current at 0.1 mA, bias included | <= 40 uA | 27.7 uA | tt | extracted core | full run |
+| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 0.55 mV | ff_hot | extracted core | full run |
+| pm_light: loop phase margin at 0.1 mA | >= 45 deg | 72.6 deg | ss_cold | model | full run |
+| pm_heavy: loop phase margin at 20 mA | >= 45 deg | 85.6 deg | ss_cold | model | full run |
+| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208 mV | tt, phase 0 ns | extracted core | full run |
+| model_undershoot_tt: the same on the model | (goal below) | 203 mV | tt, phase 0 ns | model | full run |
+| model_agreement_pct: \|model / transistors - 1\| of the typical undershoot | <= 20 % | 2.3 % | tt | model and extracted core | full run |
+| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 9.4 dB, unmet | ss_hot | extracted core | full run |
+| undershoot_stretch | <= 200 mV | 249 mV, unmet | ff_hot, phase 0 ns | extracted core | full run |
+
+The project's own configurations, in the same run: the drawn core alone (`signoff/core.toml`)
+is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS,
+and holds its input-referred offset within 0.28 mV (ss_cold) against its 3 mV budget at every
+corner. The loop's damping on transistors (`signoff/loop.toml`), from the ringing after a 10 %
+load step at VREF 1.0 and 1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least
+48.5 deg of equivalent phase margin (ff_hot, 0.1 mA, VREF 1.3 V). Two planted circuit faults are
+caught: the VDTC's inputs swapped in the top cell (function_tt) and Cc entered 10x small
+(pm_light reads 12.9-25.1 deg at the five corners); and one in the layout, a short between VINP
+and VINN (LVS).
+
+The model's phase margin at the three set points (full run):
+
+| corner | 0.1 mA, VREF 1.0 / 1.2 / 1.3 V | 20 mA, VREF 1.0 / 1.2 / 1.3 V | crossover at 0.1 mA, VREF 1.2 V | pre-stage pole, VREF 1.0 / 1.2 V |
+|---|---|---|---|---|
+| tt | 76.1 / 73.9 / 72.9 deg | 87.0 / 87.2 / 87.2 deg | 270 kHz | 11.2 / 32.0 MHz |
+| ss_cold | 71.5 / 72.6 / 71.9 deg | 81.8 / 85.6 / 85.7 deg | 325 kHz | 2.9 / 18.2 MHz |
+| ss_hot | 76.8 / 75.6 / 75.1 deg | 87.8 / 88.0 / 88.2 deg | 202 kHz | 12.1 / 27.5 MHz |
+| ff_cold | 75.6 / 75.3 / 74.6 deg | 86.1 / 86.8 / 86.7 deg | 329 kHz | 9.2 / 36.6 MHz |
+| ff_hot | 78.7 / 76.2 / 75.6 deg | 88.5 / 88.4 / 88.3 deg | 200 kHz | 21.3 / 42.1 MHz |
+
+The model's undershoot agrees with the transistors' at every corner, not only at tt, where the
+goal judges it: 174 against 178 mV at ss_cold, 245 against 248 at ss_hot, 166 against 171 at
+ff_cold and 243 against 249 at ff_hot, all at phase 0 ns (full run).
+
+The model reads 11-27 deg more at 0.1 mA than the damping-equivalent bounds of the transistors
+(48.5-64.5 deg at the same points). The two are different measures: one is the loop gain's phase
+at its crossover in a model with a single pre-stage pole, an exact pump charge and a
+large-signal pass table; the other fits a second-order loop to a ringing of 0.1-0.3 mV, whose
+floor is the light-load creep of the transistors. Both stay above 45 deg at every point; what
+the model leaves out that costs the transistors phase at light load is not yet known.
+
+Plots (each PNG names its run in its title):
+
+- `doc/step_worst.png`: the step response at ff_hot, the worst corner of the undershoot row, at
+  its worst phase (the commands of `make datasheet-plots`, run on 2026-12-22 before the full
+  run, on the same circuits).
+- `doc/loadreg.png`: VOUT - VREF over the load range at tt, from the loadcurve bench (the same
+  target): +0.41 mV from 0.1 to 20 mA.
+- `doc/error_mc.png`: the error distribution of the 200-sample mismatch record at tt and
+  ff_cold (`make mc`, 2026-12-21, on the schematics): standard deviations 2.45 and 2.50 mV,
+  worst -6.59 and -6.72 mV.
+- `doc/model_loop.png`: the model's loop gain and phase at 0.1 and 20 mA, tt, VREF 1.2 V (the
+  model bench run by those commands).
+- `doc/function_tt.png` and `doc/step_tt.png`: the typical cold start and step (`make plots`,
+  2026-12-22); `doc/revdtc_pre.png` and `doc/revdtc_vdtc.png`: the drawn cells
+  (`make layout-png`).
 
 ## Changes from the published 65 nm design
 
