@@ -101,7 +101,9 @@ list the stretch rows that stay unmet and the budgets of the plan that are misse
 | `make mc` | the error bench with 200 mismatch samples at tt and ff_cold, outside CI, into `build/mc/` |
 
 `make test` is the test command that CI runs (`.ci/run`). The full run took 26 minutes on 8 cores
-(1572 s in all, 1466 s of it the sign-off, as `make test` prints it).
+(1572 s in all, 1466 s of it the sign-off, as `make test` prints it). `.ci/run` on the next
+commit, 6efa6e9 (2026-12-22, 03:42 UTC; docs and the test files' shared checks), gave the same
+figures and SIGNOFF PASS on all three configurations in 1644 s.
 
 ## Ports
 
