@@ -3,7 +3,8 @@ B ?=
 C ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
-CELLS := revdtc_pre revdtc_vdtc
+CORE := revdtc_pre revdtc_vdtc
+CELLS := $(CORE) revdtc_pass
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sim test test-measure test-model model model-params layout extract layout-png signoff bench plots datasheet-plots crossings mc
@@ -54,8 +55,8 @@ layout:
 # each device merged into one instance
 extract: layout
 	@rm -rf build/extracted
-	signoff extract -D extracted= --out build/extracted/log signoff/core.toml $(CELLS)
-	@for cell in $(CELLS); do \
+	signoff extract -D extracted= --out build/extracted/log signoff/core.toml $(CORE)
+	@for cell in $(CORE); do \
 	    tclsh tools/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 

@@ -1,4 +1,6 @@
-* loadreg: 0.1 mA plateau, 1 us ramp, 20 mA plateau; 1 us averages at the end of each
+* loadreg: 0.1 mA plateau, 1 us ramp, 20 mA plateau; 1 us averages at the end of each.
+* The light-load plateau is 15 us: from the forced start VOUT still creeps by
+* about 2 mV at ff_hot 5 us in.
 .include ../circuits/revdtc.spice
 .include regulator.inc
 .include lockstart.inc
@@ -8,7 +10,7 @@
 .param vout_offset=0
 
 Vvin vsrc 0 {vdd}
-Vload iload_ma 0 pwl(0 0.1 6u 0.1 7u 20 15u 20)
+Vload iload_ma 0 pwl(0 0.1 15u 0.1 16u 20 24u 20)
 
 .save v(vout) v(vgr)
 .control
@@ -20,8 +22,8 @@ let vg_lock = v(vgr)[0]
 set vg_lock = "$&vg_lock"
 alterparam vg_start = $vg_lock
 reset
-tran 1n 15u
+tran 1n 24u
 wrdata loadreg.txt v(vout)
-echo "measure: delta_mv change_mv loadreg.txt v(vout) 5e-6 6e-6 14e-6 15e-6"
+echo "measure: delta_mv change_mv loadreg.txt v(vout) 14e-6 15e-6 23e-6 24e-6"
 .endc
 .end

@@ -129,10 +129,20 @@ proc model::log_faults {text} {
 }
 
 # The deck as run: its title, the corner's header and the netlist, then its
-# body with .param vref set. A deck that asks for vref must define it.
+# body with .param vref set and each relative .include taken from the block
+# decks' folder, since the deck runs in the run folder. A deck that asks for
+# vref must define it.
 proc model::compose {deck_text header netlist vref} {
+    variable root
     set lines [split $deck_text \n]
-    set body [lrange $lines 1 end]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
+            && [file pathtype $path] eq "relative"} {
+            set line ".include \"[file normalize [file join $root benches model $path]]\""
+        }
+        lappend body $line
+    }
     if {$vref ne ""} {
         set found 0
         set out {}

@@ -31,33 +31,44 @@ echo "i_off_ua = $&ioffu"
 echo "vsg_1ma_v = $&vsg1v"
 echo "vsg_10ma_v = $&vsg10v"
 echo "dvsg_mv = $&dvsg"
-* GATE CAPACITANCE at 1, 10 and 20 mA: 100 kHz on the gate, VOUT and VIN held
+* GATE CAPACITANCE at 0, 1, 10 and 20 mA: 100 kHz on the gate, VOUT and VIN held.
+* The current into the VOUT source gives the gate-to-output capacitance (Cc,
+* the overlap and the wiring), the gate source's current the whole; the
+* difference is the gate's capacitance to everything else. A drawn cell has no
+* Cc instance to read, so both come from currents.
 let vsgsrc1 = vsg1 + 1e-3*0.5
 let vsgsrc10 = vsg10 + 1e-2*0.5
+let vsgsrc20 = vsg20 + 2e-2*0.5
 set vs1 = "$&vsgsrc1"
 set vs10 = "$&vsgsrc10"
-let vsgsrc20 = vsg20 + 2e-2*0.5
 set vs20 = "$&vsgsrc20"
-let cc = @c.xdut.xcc.c1[capacitance]
-let ccp = cc*1e12
+alter vsg dc = 0
+ac lin 1 100k 100k
+let ccp = abs(imag(i(vo)/v(vg)))/(2*pi*100e3)*1e12
 echo "cc_pf = $&ccp"
 alter vsg dc = $vs1
 ac lin 1 100k 100k
-let cg1 = (abs(imag(i(vsg)))/(2*pi*100e3*abs(v(vg))) - @c.xdut.xcc.c1[capacitance])*1e12
-let k1 = @c.xdut.xcc.c1[capacitance]*1e12/(@c.xdut.xcc.c1[capacitance]*1e12 + cg1)
-echo "c_gate_1ma_pf = $&cg1"
-echo "coupling_1ma = $&k1"
+let ctot = abs(imag(i(vsg)/v(vg)))/(2*pi*100e3)
+let cout = abs(imag(i(vo)/v(vg)))/(2*pi*100e3)
+let cgp = (ctot - cout)*1e12
+let kk = cout/ctot
+echo "c_gate_1ma_pf = $&cgp"
+echo "coupling_1ma = $&kk"
 alter vsg dc = $vs10
 ac lin 1 100k 100k
-let cg10 = (abs(imag(i(vsg)))/(2*pi*100e3*abs(v(vg))) - @c.xdut.xcc.c1[capacitance])*1e12
-let k10 = @c.xdut.xcc.c1[capacitance]*1e12/(@c.xdut.xcc.c1[capacitance]*1e12 + cg10)
-echo "c_gate_10ma_pf = $&cg10"
-echo "coupling_10ma = $&k10"
+let ctot = abs(imag(i(vsg)/v(vg)))/(2*pi*100e3)
+let cout = abs(imag(i(vo)/v(vg)))/(2*pi*100e3)
+let cgp = (ctot - cout)*1e12
+let kk = cout/ctot
+echo "c_gate_10ma_pf = $&cgp"
+echo "coupling_10ma = $&kk"
 alter vsg dc = $vs20
 ac lin 1 100k 100k
-let cg20 = (abs(imag(i(vsg)))/(2*pi*100e3*abs(v(vg))) - @c.xdut.xcc.c1[capacitance])*1e12
-let k20 = @c.xdut.xcc.c1[capacitance]*1e12/(@c.xdut.xcc.c1[capacitance]*1e12 + cg20)
-echo "c_gate_20ma_pf = $&cg20"
-echo "coupling_20ma = $&k20"
+let ctot = abs(imag(i(vsg)/v(vg)))/(2*pi*100e3)
+let cout = abs(imag(i(vo)/v(vg)))/(2*pi*100e3)
+let cgp = (ctot - cout)*1e12
+let kk = cout/ctot
+echo "c_gate_20ma_pf = $&cgp"
+echo "coupling_20ma = $&kk"
 .endc
 .end

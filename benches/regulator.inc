@@ -1,4 +1,5 @@
 * supply grid and bond; the deck drives vsrc
+.include ibias_source.inc
 Rvin vsrc vin 0.5
 
 * reference through its source impedance
@@ -9,8 +10,9 @@ Rref vref_src vref 10k
 Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
 Rclk clk_src clk 200
 
-* bias reference, hung from VIN
-Ibias vin ibias 1u
+* bias reference: the bench's 1 uA through a kit pfet mirror on VIN, so that
+* IBIAS stays within VIN (an ideal source put it at hundreds of volts with VIN at 0)
+Xib vin ibias bench_ibias
 
 Xdut vin 0 vref clk ibias vout revdtc
 

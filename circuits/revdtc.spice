@@ -2,10 +2,19 @@
 
 * BLOCKS
 Xbias VIN VSS IBIAS NB NC PB PC PT revdtc_bias
-Xpre VIN VSS VREF VOUT VINP VINN revdtc_pre
+Xpre VIN VSS VREF VOUT_SENSE VINP VINN revdtc_pre
 Xvdtc VIN VSS CLK VINP VINN PT UP DNB revdtc_vdtc
 Xcp VIN VSS UP DNB NB NC PB PC VG revdtc_cp
-Xpass VIN VG VOUT revdtc_pass
+Xpass VIN VG VOUT_ARRAY revdtc_pass
+
+* OUTPUT STRAPS
+* The load current leaves the array through this strap to the pin; drawn as a
+* kit metal resistor so that the simulation carries its drop (0.047 ohm/sq,
+* 20 um wide, 4 um long: 9 mohm, 0.2 mV at 20 mA)
+Rvout VOUT_ARRAY VOUT sky130_fd_pr__res_generic_m4 w=20 l=4
+* The preprocessing stage senses VOUT at the pin, on its own line; the tap is
+* a kit metal resistor too, so that LVS proves where it joins
+Rsense VOUT VOUT_SENSE sky130_fd_pr__res_generic_m4 w=1 l=2
 
 * ROUTING BETWEEN BLOCKS
 * VDTC to CP, 20 um of met1 each
@@ -14,7 +23,7 @@ Cw_dnb DNB VSS 3f
 * CP to the pass array gate bus, 60 um of met2
 Cw_vg VG VSS 8f
 * VOUT sense line back to the follower gate, 80 um of met2
-Cw_vout_sense VOUT VSS 10f
+Cw_vout_sense VOUT_SENSE VSS 10f
 * bias lines across the core, 50 um of met1 each
 Cw_nb NB VSS 6f
 Cw_nc NC VSS 6f

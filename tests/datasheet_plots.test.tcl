@@ -35,10 +35,11 @@ proc bench_run {name bench wave files} {
 
 # STEP
 
-near "edges: phase 0 is the last segment" [lindex [dsplot::step_edges 0] 0] 99.71e-6 1e-15
-near "edges: phase 0, down edge 7 us later" [lindex [dsplot::step_edges 0] 1] 106.71e-6 1e-15
+near "edges: phase 0 is the last segment" [lindex [dsplot::step_edges 0] 0] 113.71e-6 1e-15
+near "edges: phase 0, down edge 8 us later" [lindex [dsplot::step_edges 0] 1] 121.71e-6 1e-15
 near "edges: phase 87.5 is the first segment" [lindex [dsplot::step_edges 87.5] 0] 1.0975e-6 1e-15
-near "edges: phase 12.5" [lindex [dsplot::step_edges 12.5] 0] 85.6225e-6 1e-15
+near "edges: phase 12.5 is the sixth segment" [lindex [dsplot::step_edges 12.5] 0] 81.5225e-6 1e-15
+near "edges: phase 25 is the seventh segment" [lindex [dsplot::step_edges 25] 0] 97.635e-6 1e-15
 fails "edges: a phase off the grid" {dsplot::step_edges 10} "*none of*"
 fails "edges: a phase past the last" {dsplot::step_edges 100} "*none of*"
 fails "edges: garbled phase" {dsplot::step_edges 0.0.1} "*no number*"
@@ -50,11 +51,11 @@ same "worst corner of a run" [dsplot::worst_corner [dsplot::step_corners $stepru
 fails "no step run" {dsplot::step_corners [file join $scratch nowhere]} "*no step run*"
 
 set wave [measure::read_wave [file join $cases step_ff_hot_wave.txt]]
-set rows [dsplot::window_rows $wave v(vout) 99.21e-6 103.71e-6 99.71e-6]
+set rows [dsplot::window_rows $wave v(vout) 113.21e-6 117.71e-6 113.71e-6]
 same "window: first row, time from the edge" [lindex $rows 0] "-0.500000 1200.0000"
 same "window: the dip, in us and mV" [lindex $rows 3] "0.190000 951.0000"
 near "window: rows in the window" [llength $rows] 5 0
-fails "window: no such column" {dsplot::window_rows $wave v(vg) 99.21e-6 103.71e-6 0} "*no column*"
+fails "window: no such column" {dsplot::window_rows $wave v(vg) 113.21e-6 117.71e-6 0} "*no column*"
 
 # LOAD CURVE
 

@@ -55,6 +55,15 @@ same "other order" $reversed \
 
 fails "nf is not read" {merge_fingers [slurp [file join $cases nf.spice]]} "*parameter 'nf'*"
 fails "value with a unit" {merge_fingers [slurp [file join $cases garbled.spice]]} "*unread parameter 'w=4u'*"
+
+# Magic writes a value of a thousand or more with a k
+same "k suffix" [merge_number 1.343k] 1343.0
+same "plain number" [merge_number 0.825] 0.825
+same "other suffix unread" [merge_number 4u] ""
+same "garbled k" [merge_number 1.3.4k] ""
+set kilo [merge_fingers ".subckt c A B G V\nX0 A G B V sky130_fd_pr__pfet_01v8 ad=1 pd=1.5k as=2 ps=2 w=4 l=0.5\nX1 A G B V sky130_fd_pr__pfet_01v8 ad=1 pd=500 as=2 ps=2 w=4 l=0.5\n.ends"]
+same "k suffix summed with a plain value" [line_of $kilo X0] \
+    "X0 A G B V sky130_fd_pr__pfet_01v8 ad=1 pd=1000 as=2 ps=2 w=4 l=0.5 m=2 mult=2"
 fails "continuation line" {merge_fingers [slurp [file join $cases continued.spice]]} "*continuation*"
 fails "no width" {merge_fingers [slurp [file join $cases no_w.spice]]} "*X0 has no w*"
 

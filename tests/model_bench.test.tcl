@@ -72,6 +72,10 @@ same "deck: vref set" [lsearch -all -inline $lines .param*] [list {.param vref=1
 same "deck: no vref asked" [llength [split [model::compose [slurp [case deck_no_vref.sp]] h n ""] \n]] 6
 fails "deck: vref defined twice" {model::compose "title\n.param vref=1.2\n.param vref=1.0\n" h n 1.3} "*defines .param vref 2 times*"
 fails "deck: vref asked but not defined" {model::compose [slurp [case deck_no_vref.sp]] h n 1.0} "*defines .param vref 0 times*"
+set deck [split [model::compose "title\n.include ../ibias_source.inc\n.include \"/abs/x.inc\"\n.include sub/y.inc\n" h n ""] \n]
+same "deck: relative include from the block decks' folder" [lindex $deck 3] ".include \"[file join $root benches ibias_source.inc]\""
+same "deck: absolute include kept" [lindex $deck 4] {.include "/abs/x.inc"}
+same "deck: include below the block decks' folder" [lindex $deck 5] ".include \"[file join $root benches model sub y.inc]\""
 
 # LINE FIT AND K_PRE
 

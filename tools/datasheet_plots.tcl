@@ -26,12 +26,12 @@ source [file join $here mc.tcl]
 namespace eval dsplot {
     variable generator "tools/datasheet_plots.tcl"
     # the step bench's timeline (benches/step.sp): the first segment starts
-    # at 1.01 us, a segment is 14.1 us, the 10 mA plateau 7 us, and the edges
-    # of segment k start (7 - k) 12.5 ns after a clock rise
+    # at 1.01 us, a segment is 16.1 us, the 10 mA plateau 8 us, and the edges
+    # of segment k start the k-th of these phases (ns) after a clock rise
     variable step_t0 1.01e-6
-    variable step_seg 14.1e-6
-    variable step_plat 7e-6
-    variable step_dph 12.5e-9
+    variable step_seg 16.1e-6
+    variable step_plat 8e-6
+    variable step_phases {87.5 75 62.5 50 37.5 12.5 25 0}
     # the loadcurve bench's plateaus: figure name part and load in mA
     variable loads {0p1ma 0.1 0p3ma 0.3 1ma 1 3ma 3 10ma 10 20ma 20}
     variable loop_files {loopgain_0p1ma.csv 0.1 loopgain_20ma.csv 20}
@@ -94,18 +94,19 @@ proc dsplot::step_edges {phase_ns} {
     variable step_t0
     variable step_seg
     variable step_plat
-    variable step_dph
+    variable step_phases
     if {![string is double -strict $phase_ns]} {
         error "datasheet_plots: phase '$phase_ns' is no number"
     }
-    set steps [expr {$phase_ns * 1e-9 / $step_dph}]
-    set n [expr {round($steps)}]
-    if {abs($steps - $n) > 1e-6 || $n < 0 || $n > 7} {
-        error "datasheet_plots: phase $phase_ns ns is none of the step bench's eight phases"
+    set k -1
+    foreach p $step_phases {
+        incr k
+        if {abs($p - $phase_ns) < 1e-6} {
+            set up [expr {$step_t0 + $k * $step_seg + $p * 1e-9}]
+            return [list $up [expr {$up + $step_plat}]]
+        }
     }
-    set k [expr {7 - $n}]
-    set up [expr {$step_t0 + $k * $step_seg + $n * $step_dph}]
-    return [list $up [expr {$up + $step_plat}]]
+    error "datasheet_plots: phase $phase_ns ns is none of the step bench's eight phases"
 }
 
 # Rows "t_us v_mv" of column name of a wave over [t0, t1], time from origin.

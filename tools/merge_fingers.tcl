@@ -21,6 +21,17 @@ proc merge_fail {msg} {
     error "merge_fingers: $msg"
 }
 
+# A number as Magic writes it, in the netlist's own units: plain, or with a k
+# for a thousand (a long dummy's perimeter comes as ps=1.343k). Any other
+# suffix would be a unit the netlist does not use; empty when unread.
+proc merge_number {text} {
+    if {[string is double -strict $text]} {return $text}
+    if {[regexp {^([-+0-9.eE]+)k$} $text -> mantissa] && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * 1e3}]
+    }
+    return ""
+}
+
 # Returns the merged text of a netlist.
 proc merge_fingers {text} {
     set out {}
@@ -45,7 +56,7 @@ proc merge_fingers {text} {
         lassign $t name d g s b
         array unset p
         foreach kv [lrange $t 6 end] {
-            if {![regexp {^([a-z]+)=([-+0-9.eE]+)$} $kv -> k v] || ![string is double -strict $v]} {
+            if {![regexp {^([a-z]+)=(\S+)$} $kv -> k text] || [set v [merge_number $text]] eq ""} {
                 merge_fail "line $lineno: unread parameter '$kv'"
             }
             if {$k ni {ad as pd ps w l}} {

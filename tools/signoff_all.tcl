@@ -11,7 +11,8 @@
 
 set batches {
     {core}
-    {loop revdtc}
+    {pass}
+    {loop loadrange revdtc}
 }
 
 set start [clock seconds]

@@ -17,7 +17,9 @@ Cout vout 0 200p
 * 10 MHz, 100 ps edges, through 200 ohm; rises at 10 ns + n 100 ns
 Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
 Rclk clk_src clk 200
-Ibias vin ibias 1u
+* bias reference within VIN, as in every bench
+.include ../ibias_source.inc
+Xib vin ibias bench_ibias
 
 Xbias vin 0 ibias nb nc pb pc pt revdtc_bias
 Xpre vin 0 vref vout vinp vinn revdtc_pre

@@ -15,7 +15,9 @@ Vout vout_src vdv {vref}
 Vdv vdv 0 dc 0 ac 1
 Rout vout_src vout 10
 Cout vout 0 200p
-Ibias vin ibias 1u
+* bias reference within VIN, as in every bench
+.include ../ibias_source.inc
+Xib vin ibias bench_ibias
 
 Xbias vin 0 ibias nb nc pb pc pt revdtc_bias
 Xpre vin 0 vref vout vinp vinn revdtc_pre
