@@ -22,7 +22,9 @@ Cout vout 0 200p
 
 Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
 Rclk clk_src clk 200
-Ibias vin ibias 1u
+* 1 uA reference through kit pfets on VIN: IBIAS never rises above VIN
+.include ibias_source.inc
+Xib vin ibias bench_ibias
 
 Xbias vin 0 ibias nb nc pb pc pt revdtc_bias
 Xpre vin 0 vref vout vinp vinn revdtc_pre

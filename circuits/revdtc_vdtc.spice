@@ -11,7 +11,8 @@ XPN DRN VINN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=4
 * FOLDING MIRRORS 1:1
 * 50 um2, Vov ~0.2 V: 0.4 mV input-referred
 * output drain swings to VSS each cycle: no series switch, no idle current
-* drawn as 4 fingers of 1.25 um each, DP DN OP ON ON OP DN DP
+* drawn as 4 fingers of 1.25 um each in two rows, DP DN OP ON OP ON DP DN over
+* ON OP DN DP DN DP ON OP: common centroid in x and y
 XDP DRP DRP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XOP VTP DRP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDN DRN DRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -79,6 +80,10 @@ XDNP3 DNB DONEB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XDNN1 DNB SP2 DA VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XDNN2 DA DONEB DB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XDNN3 DB EV VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* CLOCK ANTENNA DIODE
+* kit default 0.45 x 0.45 um at the CLK pin: a long CLK route on metal3 would
+* otherwise charge the buffer's 0.29 um2 of gate beyond the antenna ratio
+XDA VSS CLK sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 * CLOCK BUFFER
 * small load on the 200 ohm line; wide pfet, CKB's rise ends the evaluation
 XCK1 CKB CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58

@@ -1,6 +1,8 @@
 # FLOORPLAN (um): mirrored about x = 0, A (XFP, XDP) left of B (XFN, XDN);
 # every VINP wire has a VINN twin at -x and every VREF wire a VOUT twin,
 # except that each of the two crossovers runs one net in m2, the other in m1.
+#   y 11.45      VSS edge rail over the ring's top; VINP, VSS shield, VINN pins
+#                at x = -1, 0, 1 on the upper edge (m2)
 #   y 11.2       p-tap ring, VSS
 #   y 8.5..10    diodes: dummy, A, B, dummy; A and B share VSS
 #   y 6.1, 7.7   gate tracks g1, g2 (m2)
@@ -8,6 +10,7 @@
 #   y -0.8       VIN track t1; source tracks t2 at -1.6, t3 at -3.2
 #   y -5.5..-4   diodes: dummy, B, A, dummy (the common centroid of the pair)
 #   y -6.7       p-tap ring, VSS
+#   y -7.6       VIN edge rail, fed from t1 at both ends
 # Only li, m1 and m2 are drawn: m3 and up stay free for a pair of MIM
 # capacitors over the two halves, VREF-VINP left and VOUT-VINN right.
 
@@ -17,8 +20,10 @@ set p 2.29          ;# follower finger pitch (L 2 + 0.29)
 set q 8.29          ;# diode finger pitch (L 8 + 0.29)
 set xe [expr {9*$p + 1.0}]    ;# side routes: VINP at -xe, VINN at xe
 set xr 22.6         ;# ring centre line
-set xp 22.9         ;# port ends
-array set y {t1 -0.8 t2 -1.6 t3 -3.2 g1 6.1 g2 7.7 dtop 8.5 dbot -5.5 rtop 11.2 rbot -6.7}
+set xp 22.9         ;# port ends and cell edges
+set xv 22.7         ;# VIN feeds from t1 to the edge rail
+set xo 1.0          ;# VINP and VINN pins, the VSS shield between them at 0
+array set y {t1 -0.8 t2 -1.6 t3 -3.2 g1 6.1 g2 7.7 dtop 8.5 dbot -5.5 rtop 11.2 rbot -6.7 vin -7.6 top 11.85}
 
 proc f {v} { format %.3fum $v }
 
@@ -76,7 +81,7 @@ proc pin {name layer x y idx} {
 }
 
 proc draw {} {
-    global p q xe xr xp y out
+    global p q xe xr xp xv xo y out
     set fol {w 5 l 2 nf 2 guard 0 topc 1 botc 0}
     set fdum {w 5 l 2 nf 1 guard 0 topc 1 botc 0}
     set dup {w 1.5 l 8 nf 1 guard 0 topc 1 botc 0}
@@ -107,8 +112,8 @@ proc draw {} {
 
     # FOLLOWER TRACKS: near track left for A, right for B; far track the other way
     hm2 $y(t1) -$xp $xp                                   ;# VIN
-    hm2 $y(t2) -$xp [expr {-$p+0.2}]                      ;# VINP
-    hm2 $y(t2) [expr {$p-0.2}] $xp                        ;# VINN
+    hm2 $y(t2) [expr {-$xe-0.2}] [expr {-$p+0.2}]         ;# VINP
+    hm2 $y(t2) [expr {$p-0.2}] [expr {$xe+0.2}]           ;# VINN
     hm2 $y(t3) [expr {-5*$p-0.2}] [expr {-$p+0.2}]        ;# VINN
     hm2 $y(t3) [expr {$p-0.2}] [expr {5*$p+0.2}]          ;# VINP
     hm2 $y(g1) -$xp [expr {-$p+0.2}]                      ;# VREF
@@ -161,13 +166,29 @@ proc draw {} {
         rect m1 -$xr [expr {$ys-0.15}] $xr [expr {$ys+0.15}]
     }
 
+    # EDGE RAILS AND PINS
+    # VSS over the ring's top side and VIN below the ring, both the cell's full width; VINP
+    # and VINN up from the diodes' gate-drain straps to the upper edge, mirror images, with
+    # a VSS shield between them
+    rect m1 -$xp [expr {$y(rtop)-0.15}] $xp $y(top)
+    rect m1 -$xp [expr {$y(vin)-0.4}] $xp [expr {$y(vin)+0.4}]
+    foreach s {-1 1} {
+        vm2 [expr {$s*$xv}] $y(vin) $y(t1)
+        via [expr {$s*$xv}] $y(vin)
+        set yd [expr {$y(dtop)-0.275}]
+        via [expr {$s*$xo}] $yd
+        vm2 [expr {$s*$xo}] [expr {$yd-0.13}] $y(top)
+    }
+    vm2 0 [expr {$y(dtop)-0.435}] $y(top)
+    via 0 $y(rtop)
+
     # PORTS, in the schematic's order
-    pin VIN m2 [expr {0.2-$xp}] $y(t1) 1
-    pin VSS m1 0 $y(rtop) 2
+    pin VIN m1 [expr {0.3-$xp}] $y(vin) 1
+    pin VSS m1 [expr {0.3-$xp}] [expr {$y(top)-0.3}] 2
     pin VREF m2 [expr {0.2-$xp}] $y(g1) 3
     pin VOUT m2 [expr {$xp-0.2}] $y(g1) 4
-    pin VINP m2 [expr {0.2-$xp}] $y(t2) 5
-    pin VINN m2 [expr {$xp-0.2}] $y(t2) 6
+    pin VINP m2 -$xo [expr {$y(top)-0.1}] 5
+    pin VINN m2 $xo [expr {$y(top)-0.1}] 6
 
     # CHECK AND WRITE
     select top cell

@@ -10,8 +10,18 @@ proc g {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
 }
 
+# the frame in which rect draws: origin (ox, oy); turned a quarter left when rot is 1,
+# so that (x, y) lands at (ox - y, oy + x)
+set frame {0 0 0}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    lassign $::frame ox oy rot
+    if {$rot} {
+        lassign [list [expr {$ox - $y2}] [expr {$oy + $x1}] [expr {$ox - $y1}] [expr {$oy + $x2}]] x1 y1 x2 y2
+    } else {
+        lassign [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]] x1 y1 x2 y2
+    }
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -51,8 +61,14 @@ proc v3 {x y} {
     sq m4 $x $y 0.18
     sq via3 $x $y 0.16
 }
+# metal1 up to metal3
+proc v12 {x y} {
+    v1 $x $y
+    v2 $x $y
+}
 
-# a kit device with its origin at (x, y); identical devices share one generated cell
+# a kit device with its origin at (x, y) of the frame; identical devices share one generated
+# cell; a turned frame turns the device with it
 proc dev {name gen x y params {orient 0}} {
     global made
     set key "$gen $params"
@@ -60,11 +76,20 @@ proc dev {name gen x y params {orient 0}} {
         set made($key) [magic::gencell_makecell sky130::$gen {*}$params]
         if {[cellname list exists $made($key)] == 0} {fail "the generator $gen failed for $name"}
     }
+    lassign $::frame ox oy rot
+    if {$rot} {
+        set px [expr {$ox - $y}]
+        set py [expr {$oy + $x}]
+        set orient [expr {$orient eq "0" ? "90" : $orient}]
+    } else {
+        set px [expr {$ox + $x}]
+        set py [expr {$oy + $y}]
+    }
     box values 0 0 0 0
     if {$orient eq "0"} {
-        getcell $made($key) child 0um 0um parent [g $x]um [g $y]um
+        getcell $made($key) child 0um 0um parent [g $px]um [g $py]um
     } else {
-        getcell $made($key) $orient child 0um 0um parent [g $x]um [g $y]um
+        getcell $made($key) $orient child 0um 0um parent [g $px]um [g $py]um
     }
     identify $name
 }
@@ -78,10 +103,30 @@ proc tapstrip {kind x1 x2 y w} {
     hw m1 [expr {$x1 - 0.1}] [expr {$x2 + 0.1}] $y $w
     rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
 }
+proc tapcol {kind x y1 y2 w} {
+    if {$kind eq "p"} {set ct psc; set df psd} else {set ct nsc; set df nsd}
+    rect $df [expr {$x - 0.205}] [expr {$y1 - 0.12}] [expr {$x + 0.205}] [expr {$y2 + 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    rect $ct [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    vw m1 $x [expr {$y1 - 0.1}] [expr {$y2 + 0.1}] $w
+    rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
 
-proc port {name layer x y} {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
+# a guard ring of tap with contacts, li and metal1 all round (full metal), on the centre
+# line of the box x1 y1 x2 y2
+proc ring {kind x1 y1 x2 y2 w} {
+    set c 0.085
+    tapstrip $kind [expr {$x1 - $c}] [expr {$x2 + $c}] $y1 $w
+    tapstrip $kind [expr {$x1 - $c}] [expr {$x2 + $c}] $y2 $w
+    tapcol $kind $x1 [expr {$y1 - $c}] [expr {$y2 + $c}] $w
+    tapcol $kind $x2 [expr {$y1 - $c}] [expr {$y2 + $c}] $w
+}
+
+# a port: label on metal at (x, y), declared with its place in the schematic's order
+proc pin {name layer x y idx} {
+    box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
     label $name c $layer
+    port make $idx
 }
 
 # side pins of a logic device sit this far from its centre, clear of its gate pads
@@ -143,7 +188,7 @@ proc logic_dev {name type w l d gate s x y side} {
 }
 
 proc main {} {
-    global yvin yvss
+    global yvin yvss frame
     file delete -force build/layout/revdtc_vdtc.gds
     drc off
     snap internal
@@ -151,14 +196,257 @@ proc main {} {
     box values 0 0 0 0
 
     # FLOOR PLAN
-    # bottom to top: logic (n row, channel, p row), timing capacitors, mirror row, input pair
-    # and tail; x = 0 is the axis, the VINP/DRP/VTP side left, VINN/DRN/VTN right
-    set xout 97.0      ;# VSS spines
-    set xvin 95.5      ;# VIN spines
-    set xdrop 10.2     ;# VTP, VTN drops: 1.34 um clear of the capacitors
+    # x = 0 is the axis: the VINP/DRP/VTP side left, VINN/DRN/VTN right. Bottom to top:
+    # VSS edge rail with the VINP, VSS, VINN pins; input pair and tail in their n-tap ring;
+    # the two mirror rows in their p-tap ring; timing capacitors and the CLK diode; logic
+    # (n row, channel, p row); VIN edge rail with the CLK, UP, DNB pins. VSS and VIN spines
+    # (metal3) at both sides join the rails and rings.
+    set U 21.5         ;# mirror unit pitch: two L 10 fingers and 0.63 um of gap
+    set xdum [expr {1.5 * $U + 10.435 + 0.63 + 5.29}]   ;# mirror end dummies
+    set xmr [expr {$xdum + 5.29 + 0.7}]                 ;# mirror ring sides
+    set xvin [expr {$xmr + 1.0}]                        ;# VIN spines
+    set xout [expr {$xvin + 1.3}]                       ;# VSS spines
+    set xw [expr {$xout + 0.6}]                         ;# cell edges
+    set xdrop 4.35     ;# VTP, VTN risers: clear of the n row's metal3 pins
+    set xdr 1.6        ;# DRP, DRN risers
+    set xpin 1.0       ;# VINP, VINN pins, the VSS shield between them at 0
     set pitch 0.75     ;# channel tracks
-    set yvss 0.0
-    set ynr 2.05
+
+    set ybr 0.5        ;# VSS edge rail
+    set yj 2.0         ;# VINP, VINN jogs to the pins
+    set yprb 3.3       ;# pair ring, bottom side
+    set yp [expr {$yprb + 0.205 + 0.55 + 7.44}]          ;# pair centre
+    set ytl [expr {$yp + 7.44 + 0.8 + 1.51}]             ;# tail centre
+    set yprt [expr {$ytl + 1.96 + 0.9}]                  ;# pair ring, top side
+    set ymrb [expr {$yprt + 1.6}]                        ;# mirror ring, bottom side
+    set yb [expr {$ymrb + 4.4}]                          ;# bottom mirror row
+    set ytr [expr {$yb + 3.6}]                           ;# top mirror row
+    set ymrt [expr {$ytr + 4.4}]                         ;# mirror ring, top side
+    set ycap [expr {$ymrt + 3.0}]                        ;# timing capacitors
+    set yvss [expr {$ycap + 4.6}]                        ;# logic VSS rail
+    set ynr [expr {$yvss + 2.05}]
+
+    # INPUT PAIR
+    # 18 fingers W 37.5 / L 0.5: dummy, 8 two-finger units ABBA BAAB (A = XPP, B = XPN), dummy;
+    # 8 fingers a device, 300 um. Drawn in the pair's own frame, fingers upright, then turned a
+    # quarter left about the pair's centre: the A gate line lands left of the axis, the B gate
+    # line right, mirror images. Each unit's drain lies between two TAIL sources shared with
+    # its neighbours. The pattern turns into itself, A for B, under a half turn, as do the
+    # straps (DRP over TAIL on the left, DRN on the right) and gates. Contacts over the middle
+    # 45 % of each finger: less drain-to-TAIL wiring capacitance.
+    set frame [list 0 $yp 1]
+    set punits {A B B A B A A B}
+    set nu [llength $punits]
+    set nfp [expr {2 * $nu + 2}]
+    set wp [expr {300.0 / $nu}]        ;# a device's 300 um over its nu fingers
+    set hp [expr {$wp / 2.0}]          ;# half a finger
+    set dxp 0.79
+    dev XPAIR sky130_fd_pr__pfet_01v8_lvt 0 0 [list w $wp l 0.5 nf $nfp guard 0 topc 1 botc 1 diffcov 45 viasrc 45 viadrn 45]
+    set xp0 [expr {-$nfp / 2.0 * $dxp}]
+    set xa -1e9
+    set xb 1e9
+    for {set k 0} {$k <= $nfp} {incr k} {
+        set x [expr {$xp0 + $k * $dxp}]
+        if {$k % 2 == 1 || $k == 0 || $k == $nfp} {
+            v1 $x 0
+        } elseif {[lindex $punits [expr {$k / 2 - 1}]] eq "A"} {
+            v1 $x 1.6
+            set xa [expr {max($xa, $x)}]
+        } else {
+            v1 $x -1.6
+            set xb [expr {min($xb, $x)}]
+        }
+    }
+    set yg [expr {$hp + 0.76}]         ;# gate lines
+    for {set f 1} {$f <= 2 * $nu} {incr f} {
+        set x [expr {$xp0 + ($f + 0.5) * $dxp}]
+        if {[lindex $punits [expr {($f - 1) / 2}]] eq "A"} {
+            rect m1 [expr {$x - 0.23}] [expr {$hp + 0.205}] [expr {$x + 0.23}] [expr {$hp + 0.92}]
+            v1 $x $yg
+        } else {
+            rect m1 [expr {$x - 0.23}] [expr {-$hp - 0.92}] [expr {$x + 0.23}] [expr {-$hp - 0.205}]
+            v1 $x [expr {-$yg}]
+        }
+    }
+    # dummy gates: to the outer TAIL columns
+    foreach k [list 0 $nfp] f [list 0 [expr {$nfp - 1}]] {
+        set x [expr {$xp0 + $k * $dxp}]
+        set xf [expr {$xp0 + ($f + 0.5) * $dxp}]
+        rect m1 [expr {min($x, $xf) - 0.23}] [expr {$hp + 0.205}] [expr {max($x, $xf) + 0.23}] [expr {$hp + 0.435}]
+        vw m1 $x 1.8 [expr {$hp + 0.435}] 0.23
+    }
+    # TAIL, DRP and DRN straps over the whole pair, gate lines over the inner fingers
+    set xpe [expr {-$xp0 + 0.3}]
+    foreach y [list 0 1.6 -1.6] {hw m2 [expr {-$xpe}] $xpe $y 0.3}
+    hw m2 [expr {-$xpe + $dxp}] [expr {$xpe - $dxp}] $yg 0.3
+    hw m2 [expr {-$xpe + $dxp}] [expr {$xpe - $dxp}] [expr {-$yg}] 0.3
+    if {abs($xa + $xb) > 0.001} {fail "DRP and DRN straps are not mirror images"}
+    set frame {0 0 0}
+    set ypt [expr {$yp + $xpe}]        ;# top end of the turned straps
+
+    # VINP AND VINN TO THE PINS
+    # gate lines down past the ring, jogs in metal3 to the pins at -xpin and xpin; VSS shield
+    # between the pins, from the edge rail
+    foreach sgn {-1 1} {
+        set x [expr {$sgn * $yg}]
+        vw m2 $x [expr {$yp - $xpe + $dxp}] [expr {$yj - 0.19}] 0.3
+        v2 $x $yj
+        hw m3 $x [expr {$sgn * $xpin}] $yj 0.4
+        v2 [expr {$sgn * $xpin}] $yj
+        vw m2 [expr {$sgn * $xpin}] 0 $yj 0.4
+    }
+    vw m2 0 0 [expr {$yj + 0.19}] 0.4
+    v1 0 $ybr
+
+    # TAIL
+    # 8 fingers W 2 / L 2 (the schematic's m=8) in the pair's well over the pair; its VIN
+    # strap ends on the ring; TAIL rises from the pair's strap in metal3; PT runs the cell's
+    # full width (the same beside the VTP and VTN sides), its pin on the left edge
+    dev XMT sky130_fd_pr__pfet_01v8 0 $ytl {w 2 l 2 nf 8 guard 0 topc 1 botc 1}
+    set dxt 2.29
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {($k - 4) * $dxt}]
+        if {$k % 2 == 0} {v1 $x [expr {$ytl - 0.5}]} else {v1 $x [expr {$ytl + 0.5}]}
+    }
+    for {set f 0} {$f < 8} {incr f} {
+        set x [expr {($f - 3.5) * $dxt}]
+        rect m1 [expr {$x - 0.23}] [expr {$ytl + 1.205}] [expr {$x + 0.23}] [expr {$ytl + 1.96}]
+        v1 $x [expr {$ytl + 1.8}]
+    }
+    set xpr 20.8                       ;# pair ring sides
+    hw m2 [expr {-$xw}] $xw [expr {$ytl + 1.8}] 0.3
+    hw m2 [expr {-3 * $dxt - 0.3}] [expr {3 * $dxt + 0.3}] [expr {$ytl + 0.5}] 0.3
+    hw m2 [expr {-$xpr}] $xpr [expr {$ytl - 0.5}] 0.3
+    foreach sgn {-1 1} {v1 [expr {$sgn * $xpr}] [expr {$ytl - 0.5}]}
+    vw m3 0 $ypt [expr {$ytl + 0.5}] 0.36
+    v2 0 $ypt
+    v2 0 [expr {$ytl + 0.5}]
+
+    # PAIR WELL AND RING
+    rect nwell [expr {-$xpr - 0.5}] [expr {$yprb - 0.5}] [expr {$xpr + 0.5}] [expr {$yprt + 0.5}]
+    ring n [expr {-$xpr}] $yprb $xpr $yprt 0.5
+
+    # FOLDING MIRRORS
+    # two rows of four units, each unit two fingers W 1.25 / L 10 of two devices about a
+    # shared VSS source; a dummy finger at each row end. A = DP, B = DN, C = OP, D = ON:
+    #   top    A B | C D | C D | A B      bottom  D C | B A | B A | D C
+    # Each device has one finger in each unit, two in each row: equal first and second
+    # moments in x and y for all four, each device's fingers half with the source on either
+    # side, and each row mirrors into itself with DP for DN, OP for ON. Gates and the diode
+    # drains (DRP, DRN) face inward, to a DRP and a DRN track between the rows; sources and
+    # the output drains (VTP, VTN) go outward to four tracks a row, so that no DRP or DRN
+    # wire meets a VTP or VTN wire but where the VTP and VTN risers cross the two gate
+    # tracks. The output tracks' order turns over from row to row for equal column lengths:
+    #   top (upward)       VSS VTP VTN VSS      bottom (downward)  VSS VTN VTP VSS
+    set mrows {
+        top    {A B C D C D A B} {VSS VTP VTN VSS2}
+        bottom {D C B A B A D C} {VSS VTN VTP VSS2}
+    }
+    array set dnet {A DRP B DRN C VTP D VTN}
+    array set gnet {A DRP B DRN C DRP D DRN}
+    set yg1 [expr {$yb + 2.0}]          ;# DRP gate track
+    set yg2 [expr {$yb + 1.3}]          ;# DRN gate track
+    foreach k {g top bottom} {
+        set ytrack($k,DRP) $yg1
+        set ytrack($k,DRN) $yg2
+    }
+    foreach {row pattern order} $mrows {
+        if {$row eq "top"} {
+            set y0 $ytr; set s 1; set par {w 1.25 l 10 nf 2 guard 0 topc 0 botc 1 polycov 30 viagate 30}
+            set dpar {w 1.25 l 10 nf 1 guard 0 topc 0 botc 1 polycov 30 viagate 30}
+        } else {
+            set y0 $yb; set s -1; set par {w 1.25 l 10 nf 2 guard 0 topc 1 botc 0 polycov 30 viagate 30}
+            set dpar {w 1.25 l 10 nf 1 guard 0 topc 1 botc 0 polycov 30 viagate 30}
+        }
+        set i 0
+        foreach net $order {set ytrack($row,$net) [expr {$y0 + $s * (1.4 + 0.7 * $i)}]; incr i}
+        set ypad [expr {$y0 - $s * 0.75}]   ;# gate pads
+        set cols {}
+        for {set u 0} {$u < 4} {incr u} {
+            set xu [expr {($u - 1.5) * $U}]
+            dev XMIR_${row}_$u sky130_fd_pr__nfet_01v8_lvt $xu $y0 $par
+            set fl [lindex $pattern [expr {2 * $u}]]
+            set fr [lindex $pattern [expr {2 * $u + 1}]]
+            lappend cols [list [expr {$xu - 10.29}] $dnet($fl)] [list $xu VSS] [list [expr {$xu + 10.29}] $dnet($fr)]
+            foreach f [list $fl $fr] xf [list [expr {$xu - 5.145}] [expr {$xu + 5.145}]] {
+                # gate stub: toward the axis in the top row, away from it in the bottom row,
+                # so that the rows' stubs never share an x
+                set xs [expr {$xf - $s * ($xf < 0 ? -1.0 : 1.0)}]
+                set yt2 $ytrack(g,$gnet($f))
+                vw m1 $xs $ypad [expr {$yt2 - $s * 0.16}] 0.26
+                v1 $xs $yt2
+                lappend gx($gnet($f)) $xs
+            }
+        }
+        foreach sgn {-1 1} {
+            set xd [expr {$sgn * $xdum}]
+            dev XDUM_${row}_$sgn sky130_fd_pr__nfet_01v8_lvt $xd $y0 $dpar
+            lappend cols [list [expr {$xd - 5.145}] VSS] [list [expr {$xd + 5.145}] VSS]
+            # dummy gate to its outer source column
+            set xo [expr {$xd + $sgn * 5.145}]
+            rect m1 [expr {min($xd, $xo) - 0.13}] [expr {$ypad - 0.115}] [expr {max($xd, $xo) + 0.13}] [expr {$ypad + 0.115}]
+            vw m1 $xo [expr {$ypad - $s * 0.115}] [expr {$y0 + $s * 0.3}] 0.26
+        }
+        foreach c $cols {
+            lassign $c x net
+            set yt2 $ytrack($row,$net)
+            if {$net in {DRP DRN}} {
+                # diode drain: inward to its gate track
+                vw m1 $x [expr {$y0 - $s * 0.3}] [expr {$yt2 - $s * 0.16}] 0.26
+                lappend gx($net) $x
+            } else {
+                vw m1 $x [expr {$y0 + $s * 0.3}] [expr {$yt2 + $s * 0.16}] 0.26
+                lappend sx($row,$net) $x
+            }
+            v1 $x $yt2
+        }
+    }
+    # tracks over their contacts and risers; VSS tracks to the ring; DRP and DRN over the
+    # whole row, alike
+    set riser(DRP) [expr {-$xdr}]
+    set riser(DRN) $xdr
+    set riser(VTP) [expr {-$xdrop}]
+    set riser(VTN) $xdrop
+    foreach row {top bottom} {
+        foreach net {VTP VTN} {
+            set xs [concat $sx($row,$net) $riser($net)]
+            hw m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $ytrack($row,$net) 0.3
+            v2 $riser($net) $ytrack($row,$net)
+        }
+        foreach net {VSS VSS2} {
+            hw m2 [expr {-$xmr}] $xmr $ytrack($row,$net) 0.3
+            foreach sgn {-1 1} {v1 [expr {$sgn * $xmr}] $ytrack($row,$net)}
+        }
+    }
+    set xge [expr {max([tcl::mathfunc::max {*}$gx(DRP)], -[tcl::mathfunc::min {*}$gx(DRP)], [tcl::mathfunc::max {*}$gx(DRN)], -[tcl::mathfunc::min {*}$gx(DRN)]) + 0.25}]
+    foreach net {DRP DRN} {
+        hw m2 [expr {-$xge}] $xge $ytrack(g,$net) 0.3
+        v2 $riser($net) $ytrack(g,$net)
+    }
+    # p-tap ring, full metal
+    ring p [expr {-$xmr}] $ymrb $xmr $ymrt 0.5
+
+    # DRP AND DRN RISERS
+    # metal3 from the pair's straps to the upper gate track, mirror images
+    set ymtop [expr {$yg1 + 0.18}]
+    foreach sgn {-1 1} {
+        set x [expr {$sgn * $xdr}]
+        v2 $x $ypt
+        vw m3 $x $ypt $ymtop 0.36
+    }
+
+    # TIMING CAPACITORS
+    # mirror images beside the risers: top plates (metal4) reach in to the VTP and VTN risers,
+    # bottom plates (metal3, VIN) out to the VIN spines
+    set cw 4.2         ;# capacitor side, as in the schematic
+    set xcap 9.0
+    dev XCP sky130_fd_pr__cap_mim_m3_1 [expr {-$xcap}] $ycap [list w $cw l $cw] h
+    dev XCN sky130_fd_pr__cap_mim_m3_1 $xcap $ycap [list w $cw l $cw]
+    foreach sgn {-1 1} {
+        hw m4 [expr {$sgn * ($xdrop - 0.18)}] [expr {$sgn * ($xcap - 0.73)}] $ycap 1.0
+        v3 [expr {$sgn * $xdrop}] $ycap
+        hw m3 [expr {$sgn * ($xcap + 2.0)}] [expr {$sgn * $xvin}] $ycap 1.0
+    }
 
     # LOGIC DEVICES
     # name w l drain gate source, from the axis outward. Reset switches, detectors and edge
@@ -228,6 +516,10 @@ proc main {} {
         set lo($net) [expr {min($lo($net), $x)}]
         set hi($net) [expr {max($hi($net), $x)}]
     }
+    # RSTB's track reaches as far past the axis on the VTP side as on the VTN side, so that
+    # both timing nodes' risers cross it and lie beside it alike
+    set lo(RSTB) [expr {min($lo(RSTB), -$xdrop - 0.5)}]
+    set hi(RSTB) [expr {max($hi(RSTB), $xdrop + 0.5)}]
     set ends {-1e9}
     foreach item [lsort -real -index 1 [lmap net [array names lo] {list $net $lo($net)}]] {
         set net [lindex $item 0]
@@ -252,6 +544,8 @@ proc main {} {
         }
     }
     # p pins drop in metal1, n pins rise in metal3 from a via stack
+    set ytop [expr {$yvin + 0.7}]
+    set ydio [expr {$yvss - 1.4}]
     foreach pin $pins {
         lassign $pin net x base kind
         set yt $ytrack($net)
@@ -263,10 +557,16 @@ proc main {} {
             v2 $x $base
             vw m3 $x $base [expr {$yt + 0.2}] 0.36
             v2 $x $yt
-            # output and clock ports: the stub goes on down to the cell's lower edge
+            # output and clock ports: the stub goes on up to the cell's top edge; CLK's
+            # also down to its antenna diode
             if {$net in {CLK UP DNB} && ![info exists portx($net)]} {
                 set portx($net) $x
-                vw m3 $x $base [expr {$yvss - 1.0}] 0.36
+                vw m3 $x $base $ytop 0.36
+                if {$net eq "CLK"} {
+                    vw m3 $x $base $ydio 0.36
+                    dev XDA sky130_fd_pr__diode_pw2nd_05v5 $x $ydio {}
+                    v12 $x $ydio
+                }
             }
         }
     }
@@ -274,220 +574,68 @@ proc main {} {
         hw m2 [expr {$lo($net) - 0.25}] [expr {$hi($net) + 0.25}] $ytrack($net) 0.38
     }
 
-    # LOGIC RAILS AND WELL
-    tapstrip p [expr {-$xout - 0.2}] [expr {$xout + 0.2}] $yvss 0.6
-    tapstrip n [expr {$xend(p-1) - 0.5}] [expr {$xend(p1) + 0.5}] $yvin 0.6
-    hw m1 [expr {-$xvin - 0.5}] [expr {$xvin + 0.5}] $yvin 0.6
-    rect nwell [expr {$xend(p-1) - 1.2}] [expr {$ypr - 2.9}] [expr {$xend(p1) + 1.2}] [expr {$yvin + 0.7}]
-
-    # TIMING CAPACITORS
-    # side by side, mirror images: bottom-plate vias face each other, bottom plates (metal3,
-    # VIN) go down to the VIN rail, top plates (metal4) reach out to the drops
-    set cw 4.2         ;# capacitor side, as in the schematic
-    set ycap [expr {$yvin + 4.2}]
-    dev XCP sky130_fd_pr__cap_mim_m3_1 -5.0 $ycap [list w $cw l $cw]
-    dev XCN sky130_fd_pr__cap_mim_m3_1 5.0 $ycap [list w $cw l $cw] h
+    # VTP AND VTN RISERS
+    # metal3 from the lower of the bottom row's two output tracks past the capacitors to the
+    # channel's top track; equal lengths
     foreach sgn {-1 1} {
-        hw m4 [expr {$sgn * ($xdrop + 0.18)}] [expr {$sgn * (4.5 + $cw/2.0)}] $ycap 1.0
-        v3 [expr {$sgn * $xdrop}] $ycap
-        vw m3 [expr {$sgn * 5.0}] $yvin [expr {$ycap - $cw/2.0}] 1.0
-        v2 [expr {$sgn * 5.0}] $yvin
-        v1 [expr {$sgn * 5.0}] $yvin
-    }
-
-    # FOLDING MIRRORS
-    # one row of 18 fingers W 1.25 / L 10, 4 a device, each pair of fingers a drain between
-    # two VSS sources: dummy DP DN OP ON ON OP DN DP dummy. DP, OP gates from the top, DN, ON
-    # from the bottom. Tracks mirror about the row: DRP, VSS, VTP above, DRN, VSS, VTN below.
-    set ym [expr {$ycap + 8.1}]
-    set dxm 10.29
-    dev XMIR sky130_fd_pr__nfet_01v8_lvt 0 $ym {w 1.25 l 10 nf 18 guard 0 topc 1 botc 1 polycov 30 viagate 30}
-    set units {DP DN OP ON ON OP DN DP}
-    array set dnet {DP DRP OP VTP DN DRN ON VTN}
-    array set ty {DRP 1.6 VTP 3.9 DRN -1.6 VTN -3.9}
-    set tvss 2.7
-    set xm0 [expr {-9 * $dxm}]
-    for {set k 0} {$k <= 18} {incr k} {
-        set x [expr {$xm0 + $k * $dxm}]
-        if {$k % 2 == 1 || $k == 0 || $k == 18} {
-            # source: to both VSS tracks
-            vw m1 $x [expr {$ym - $tvss - 0.2}] [expr {$ym + $tvss + 0.2}] 0.26
-            v1 $x [expr {$ym + $tvss}]
-            v1 $x [expr {$ym - $tvss}]
-        } else {
-            set net $dnet([lindex $units [expr {$k / 2 - 1}]])
-            set yt [expr {$ym + $ty($net)}]
-            vw m1 $x $ym [expr {$yt + ($ty($net) > 0 ? 0.2 : -0.2)}] 0.26
-            v1 $x $yt
-        }
-    }
-    for {set f 0} {$f < 18} {incr f} {
-        set x [expr {$xm0 + ($f + 0.5) * $dxm}]
-        if {$f == 0 || $f == 17} {
-            # dummy gate: VSS
-            vw m1 $x [expr {$ym + 0.9}] [expr {$ym + $tvss + 0.2}] 0.26
-            v1 $x [expr {$ym + $tvss}]
-        } elseif {[lindex $units [expr {($f - 1) / 2}]] in {DP OP}} {
-            vw m1 $x [expr {$ym + 0.9}] [expr {$ym + 1.8}] 0.26
-            v1 $x [expr {$ym + 1.6}]
-        } else {
-            vw m1 $x [expr {$ym - 0.9}] [expr {$ym - 1.8}] 0.26
-            v1 $x [expr {$ym - 1.6}]
-        }
-    }
-    # equal spans a side: DRP, DRN over the outer gates, VTP, VTN over the OP drains (ON inside);
-    # VSS 0.8 um clear of DRP, DRN and 0.9 um of VTP, VTN
-    set xdr [expr {7.5 * $dxm + 0.3}]
-    set xvt [expr {3 * $dxm + 0.3}]
-    foreach net {DRP DRN} {hw m2 [expr {-$xdr}] $xdr [expr {$ym + $ty($net)}] 0.3}
-    foreach net {VTP VTN} {hw m2 [expr {-$xvt}] $xvt [expr {$ym + $ty($net)}] 0.3}
-    # VSS tracks; the outer pair shields VTP and VTN from the pair's gate lines
-    foreach yt [list [expr {$ym + $tvss}] [expr {$ym - $tvss}] [expr {$ym + 5.0}] [expr {$ym - 5.0}]] {
-        hw m2 [expr {-$xout - 0.2}] [expr {$xout + 0.2}] $yt 0.3
-        foreach sgn {-1 1} {
-            v2 [expr {$sgn * $xout}] $yt
-            if {abs($yt - $ym) < 4.0} {
-                mc [expr {$sgn * 93.5}] $yt
-                v1 [expr {$sgn * 93.5}] $yt
-            }
-        }
-    }
-    # p-tap guard ring
-    box values -93.5um [g [expr {$ym - 4.7}]]um 93.5um [g [expr {$ym + 4.7}]]um
-    sky130::subconn_guard_draw
-
-    # VTP AND VTN DROPS
-    # equal lengths: both from the VTP track's height down to the channel's top track
-    foreach sgn {-1 1} net {VTP VTN} {
         set x [expr {$sgn * $xdrop}]
-        vw m3 $x [expr {$ym + 4.1}] [expr {$ytrack(VTP) - 0.2}] 0.36
-        v2 $x [expr {$ym + $ty($net)}]
+        vw m3 $x [expr {$ytrack(bottom,VTP) - 0.18}] [expr {$ytrack(VTP) + 0.18}] 0.36
         v2 $x $ytrack(VTP)
     }
 
-    # INPUT PAIR
-    # 18 fingers W 37.5 / L 0.5: dummy, 8 two-finger units ABBA BAAB (A = XPP, B = XPN), dummy;
-    # 8 fingers a device, 300 um. Each unit's drain lies between two TAIL sources shared with its
-    # neighbours. The pattern turns into itself, A for B, under a half turn about the centre, as
-    # do the straps (DRP above TAIL, drop left; DRN below, drop right) and gates (A top, B bottom).
-    # Contacts over the middle 45 % of each finger: less drain-to-TAIL wiring capacitance.
-    set punits {A B B A B A A B}
-    set nu [llength $punits]
-    set nfp [expr {2 * $nu + 2}]
-    set wp [expr {300.0 / $nu}]        ;# a device's 300 um over its nu fingers
-    set hp [expr {$wp / 2.0}]          ;# half a finger
-    set yp [expr {$ym + 7.81 + $hp}]   ;# the well's edge 6.3 um above the mirror row's axis
-    set dxp 0.79
-    set xr 12.5                        ;# n-tap ring's sides: pair centre 12.5 um from a tap (LU.3)
-    dev XPAIR sky130_fd_pr__pfet_01v8_lvt 0 $yp [list w $wp l 0.5 nf $nfp guard 0 topc 1 botc 1 diffcov 45 viasrc 45 viadrn 45]
-    set xp0 [expr {-$nfp / 2.0 * $dxp}]
-    set xa -1e9
-    set xb 1e9
-    for {set k 0} {$k <= $nfp} {incr k} {
-        set x [expr {$xp0 + $k * $dxp}]
-        if {$k % 2 == 1 || $k == 0 || $k == $nfp} {
-            v1 $x $yp
-        } elseif {[lindex $punits [expr {$k / 2 - 1}]] eq "A"} {
-            v1 $x [expr {$yp + 1.6}]
-            set xa [expr {max($xa, $x)}]
-        } else {
-            v1 $x [expr {$yp - 1.6}]
-            set xb [expr {min($xb, $x)}]
-        }
-    }
-    set yg [expr {$hp + 0.76}]         ;# gate lines
-    for {set f 1} {$f <= 2 * $nu} {incr f} {
-        set x [expr {$xp0 + ($f + 0.5) * $dxp}]
-        if {[lindex $punits [expr {($f - 1) / 2}]] eq "A"} {
-            rect m1 [expr {$x - 0.23}] [expr {$yp + $hp + 0.205}] [expr {$x + 0.23}] [expr {$yp + $hp + 0.92}]
-            v1 $x [expr {$yp + $yg}]
-        } else {
-            rect m1 [expr {$x - 0.23}] [expr {$yp - $hp - 0.92}] [expr {$x + 0.23}] [expr {$yp - $hp - 0.205}]
-            v1 $x [expr {$yp - $yg}]
-        }
-    }
-    # dummy gates: to the outer TAIL columns
-    foreach k [list 0 $nfp] f [list 0 [expr {$nfp - 1}]] {
-        set x [expr {$xp0 + $k * $dxp}]
-        set xf [expr {$xp0 + ($f + 0.5) * $dxp}]
-        rect m1 [expr {min($x, $xf) - 0.23}] [expr {$yp + $hp + 0.205}] [expr {max($x, $xf) + 0.23}] [expr {$yp + $hp + 0.435}]
-        vw m1 $x [expr {$yp + 1.8}] [expr {$yp + $hp + 0.435}] 0.23
-    }
-    set xpe [expr {-$xp0 + 0.3}]
-    hw m2 [expr {-$xpe}] $xpe $yp 0.3
-    hw m2 -33.0 [expr {$xa + 0.3}] [expr {$yp + 1.6}] 0.3
-    hw m2 [expr {$xb - 0.3}] 33.0 [expr {$yp - 1.6}] 0.3
-    hw m2 [expr {-$xpe + $dxp}] [expr {$xpe - $dxp}] [expr {$yp + $yg}] 0.3
-    hw m2 [expr {-$xpe + $dxp}] [expr {$xpe - $dxp}] [expr {$yp - $yg}] 0.3
-    if {abs($xa + $xb) > 0.001} {fail "DRP and DRN straps are not mirror images"}
+    # LOGIC RAILS AND WELL
+    tapstrip p [expr {-$xw + 0.3}] [expr {$xw - 0.3}] $yvss 0.6
+    tapstrip n [expr {$xend(p-1) - 0.5}] [expr {$xend(p1) + 0.5}] $yvin 0.6
+    rect m1 [expr {-$xw}] [expr {$yvin - 0.3}] $xw $ytop
+    rect nwell [expr {$xend(p-1) - 1.2}] [expr {$ypr - 2.9}] [expr {$xend(p1) + 1.2}] $ytop
 
-    # DRP AND DRN DROPS
-    # mirror positions, equal lengths (the strap's height in the pair is the track's at the
-    # mirror), outside the VTP and VTN tracks' span
+    # EDGE RAILS AND SPINES
+    # VSS along the lower edge, VIN along the upper; metal3 spines at both sides: VSS from
+    # the lower rail by the mirror ring to the logic's VSS rail, VIN from the pair ring by the
+    # capacitors' bottom plates to the upper rail
+    tapstrip p [expr {-$xw + 0.3}] [expr {$xw - 0.3}] $ybr 0.6
+    rect m1 [expr {-$xw}] 0 $xw [expr {$ybr + 0.3}]
+    set ymm [expr {($ymrb + $ymrt) / 2.0}]
+    set ypm [expr {($yprb + $yprt) / 2.0}]
     foreach sgn {-1 1} {
-        set x [expr {$sgn * 33.0}]
-        set dy [expr {-$sgn * 1.6}]
-        vw m3 $x [expr {$yp + $dy}] [expr {$ym + $dy}] 0.36
-        v2 $x [expr {$yp + $dy}]
-        v2 $x [expr {$ym + $dy}]
+        set x [expr {$sgn * $xout}]
+        vw m3 $x [expr {$ybr - 0.5}] [expr {$yvss + 0.5}] 1.0
+        hw m1 [expr {$sgn * $xmr}] $x $ymm 1.0
+        foreach y [list $ybr $ymm $yvss] {v12 $x $y}
+        set x [expr {$sgn * $xvin}]
+        vw m3 $x [expr {$ypm - 0.5}] [expr {$yvin + 0.5}] 1.0
+        hw m1 [expr {$sgn * $xpr}] $x $ypm 1.0
+        foreach y [list $ypm $yvin] {v12 $x $y}
     }
 
-    # TAIL
-    # 8 fingers W 2 / L 2 (the schematic's m=8) in the pair's well, 3.3 um over the pair's
-    # gate line; TAIL drops to the pair
-    set yt [expr {$yp + $hp + 3.31}]
-    set dxt 2.29
-    dev XMT sky130_fd_pr__pfet_01v8 0 $yt {w 2 l 2 nf 8 guard 0 topc 1 botc 1}
-    for {set k 0} {$k <= 8} {incr k} {
-        set x [expr {($k - 4) * $dxt}]
-        if {$k % 2 == 0} {v1 $x [expr {$yt - 0.5}]} else {v1 $x [expr {$yt + 0.5}]}
-    }
-    for {set f 0} {$f < 8} {incr f} {
-        set x [expr {($f - 3.5) * $dxt}]
-        rect m1 [expr {$x - 0.23}] [expr {$yt + 1.205}] [expr {$x + 0.23}] [expr {$yt + 1.96}]
-        v1 $x [expr {$yt + 1.8}]
-    }
-    hw m2 [expr {-3.5 * $dxt - 0.3}] [expr {3.5 * $dxt + 0.3}] [expr {$yt + 1.8}] 0.3
-    hw m2 [expr {-3 * $dxt - 0.3}] [expr {3 * $dxt + 0.3}] [expr {$yt + 0.5}] 0.3
-    hw m2 [expr {-$xr}] $xr [expr {$yt - 0.5}] 0.3
-    vw m3 0 [expr {$yt + 0.5}] $yp 0.36
-    v2 0 [expr {$yt + 0.5}]
-    v2 0 $yp
+    # PORTS, in the schematic's order
+    pin VIN m1 [expr {-$xw + 0.5}] [expr {$ytop - 0.3}] 1
+    pin VSS m1 [expr {-$xw + 0.5}] 0.2 2
+    pin CLK m3 $portx(CLK) [expr {$ytop - 0.1}] 3
+    pin VINP m2 [expr {-$xpin}] 0.1 4
+    pin VINN m2 $xpin 0.1 5
+    pin PT m2 [expr {-$xw + 0.1}] [expr {$ytl + 1.8}] 6
+    pin UP m3 $portx(UP) [expr {$ytop - 0.1}] 7
+    pin DNB m3 $portx(DNB) [expr {$ytop - 0.1}] 8
 
-    # PAIR WELL AND SUPPLY SPINES
-    # one n-well for pair and tail in an n-tap ring; VIN and VSS spines at both sides
-    box values [g [expr {-$xr}]]um [g [expr {$yp - $hp - 1.51}]]um [g $xr]um [g [expr {$yt + 2.6}]]um
-    sky130::nwell_draw
-    foreach sgn {-1 1} {
-        set x [expr {$sgn * $xr}]
-        mc $x [expr {$yt - 0.5}]
-        v1 $x [expr {$yt - 0.5}]
-        mc $x [expr {$yp - 0.3}]
-        mc $x [expr {$yp + 0.3}]
-        hw m1 $x [expr {$sgn * ($xvin + 0.4)}] $yp 1.0
-        vw m3 [expr {$sgn * $xvin}] [expr {$yvin - 0.3}] [expr {$yp + 0.5}] 1.0
-        foreach y [list $yp $yvin] {
-            v1 [expr {$sgn * $xvin}] $y
-            v2 [expr {$sgn * $xvin}] $y
-        }
-        vw m3 [expr {$sgn * $xout}] [expr {$yvss - 0.3}] [expr {$ym + 5.0}] 1.0
-        v1 [expr {$sgn * $xout}] $yvss
-        v2 [expr {$sgn * $xout}] $yvss
-    }
-
-    # PORTS
-    port VSS m1 [expr {-$xout + 0.7}] [expr {$yvss + 0.2}]
-    port VIN m1 [expr {-$xvin + 0.8}] $yvin
-    port VINP m2 [expr {-$xpe + $dxp + 0.05}] [expr {$yp + $yg}]
-    port VINN m2 [expr {$xpe - $dxp - 0.05}] [expr {$yp - $yg}]
-    port PT m2 [expr {-3.5 * $dxt - 0.25}] [expr {$yt + 1.8}]
-    foreach net {CLK UP DNB} {port $net m3 $portx($net) [expr {$yvss - 0.8}]}
-
-    # OUTPUT
-    file mkdir build/layout
+    # CHECK AND WRITE
     select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set n [drc list count total]
+    if {$n ne "" && $n > 0} {
+        puts stderr [drc listall why]
+        fail "$n Magic DRC errors"
+    }
+    file mkdir build/layout
     gds write build/layout/revdtc_vdtc.gds
-    puts "revdtc_vdtc: $ntracks channel tracks; wrote build/layout/revdtc_vdtc.gds"
+    set um [cif scale out]
+    puts "revdtc_vdtc: pins VINP [g [expr {-$xpin}]], VSS 0, VINN [g $xpin] (lower edge, metal2);\
+        CLK [g $portx(CLK)], UP [g $portx(UP)], DNB [g $portx(DNB)] (upper edge, metal3); PT left edge at y [g [expr {$ytl + 1.8}]]"
+    puts "revdtc_vdtc: [format %.2f [expr {[box width] * $um}]] x [format %.2f [expr {[box height] * $um}]] um,\
+        $ntracks channel tracks; wrote build/layout/revdtc_vdtc.gds"
 }
 
 if {[catch {main} err]} {
