@@ -3,8 +3,8 @@ B ?=
 C ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
-CORE := revdtc_pre revdtc_vdtc
-CELLS := $(CORE) revdtc_pass
+LEAVES := revdtc_bias revdtc_pre revdtc_vdtc revdtc_cp revdtc_pass
+CELLS := $(LEAVES) revdtc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sim test test-measure test-model model model-params layout extract layout-png signoff bench plots datasheet-plots crossings mc
@@ -38,7 +38,8 @@ model-params: extract
 	mkdir -p model/params
 	cp build/model_params/spec/model_params/tt/params_vref1.2.txt model/params/tt.txt
 
-# drawn cells, rebuilt from their scripts every time into build/layout
+# drawn cells, rebuilt from their scripts every time into build/layout: the
+# five leaves, then the top cell from their GDS, with its LEF
 layout:
 	@mkdir -p build/layout
 	@for cell in $(CELLS); do \
@@ -48,15 +49,16 @@ layout:
 	    test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds" >&2; exit 1; }; \
 	    tail -n 1 build/layout/$$cell.log; \
 	done
+	@test -s build/layout/revdtc.lef || { echo "layout: no build/layout/revdtc.lef" >&2; exit 1; }
 
 # the netlists that the sign-off simulates for the drawn cells: Magic's
 # extraction (signoff extract, matched to the schematic; the empty variable
-# asks for Magic's netlist, not the merged one), with the parallel fingers of
-# each device merged into one instance
+# asks for Magic's netlist, not the merged one) of every leaf and of the whole
+# regulator, with the parallel fingers of each device merged into one instance
 extract: layout
 	@rm -rf build/extracted
-	signoff extract -D extracted= --out build/extracted/log signoff/core.toml $(CORE)
-	@for cell in $(CORE); do \
+	signoff extract -D extracted= --out build/extracted/log signoff/top.toml $(CELLS)
+	@for cell in $(CELLS); do \
 	    tclsh tools/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 

@@ -16,18 +16,4 @@ Rvout VOUT_ARRAY VOUT sky130_fd_pr__res_generic_m4 w=20 l=4
 * a kit metal resistor too, so that LVS proves where it joins
 Rsense VOUT VOUT_SENSE sky130_fd_pr__res_generic_m4 w=1 l=2
 
-* ROUTING BETWEEN BLOCKS
-* VDTC to CP, 20 um of met1 each
-Cw_up UP VSS 3f
-Cw_dnb DNB VSS 3f
-* CP to the pass array gate bus, 60 um of met2
-Cw_vg VG VSS 8f
-* VOUT sense line back to the follower gate, 80 um of met2
-Cw_vout_sense VOUT_SENSE VSS 10f
-* bias lines across the core, 50 um of met1 each
-Cw_nb NB VSS 6f
-Cw_nc NC VSS 6f
-Cw_pb PB VSS 6f
-Cw_pc PC VSS 6f
-Cw_pt PT VSS 6f
 .ends
