@@ -1,7 +1,8 @@
-cp: revdtc_cp with its bias at VG 0.15, 0.3, vg, VIN-0.3 and VIN-0.15 V; prints up and down currents, their mismatch, charge a cycle, supply current
+cp: revdtc_cp with its bias at VG 0.15, 0.2, 0.3 V, vg, and as far from VIN; prints up and down currents, their mismatch, charge a cycle, supply current
 .include ../circuits/revdtc_bias.spice
 .include ../circuits/revdtc_cp.spice
 .include ../circuits/revdtc_pass.spice
+.include ibias_source.inc
 .param vdd=1.8
 .param vg=0.9
 
@@ -32,8 +33,7 @@ Vvin_lo vsrc_lo 0 {vdd}
 Rvin_lo vsrc_lo vin_lo 0.5
 Vcp_lo csrc_lo 0 {vdd}
 Rcp_lo csrc_lo vcp_lo 0.5
-Ib_lo vin_lo ib_lo 1u
-Rib_lo vin_lo ib_lo 1G
+Xib_lo vin_lo ib_lo bench_ibias
 xb_lo vin_lo 0 ib_lo nb_lo nc_lo pb_lo pc_lo pt_lo revdtc_bias
 XMtail_lo td_lo pt_lo vin_lo vin_lo sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtd_lo td_lo 0 {vdd*2/3}
@@ -44,13 +44,28 @@ Vam_lo vgc_lo vg_lo 0
 Xpass_lo vpass vg_lo vdrain revdtc_pass
 Vvg_lo vgs_lo 0 0.15
 Rh_lo vgs_lo vg_lo 1k
+* COPY AT VG = 0.2 V
+Vvin_l2 vsrc_l2 0 {vdd}
+Rvin_l2 vsrc_l2 vin_l2 0.5
+Vcp_l2 csrc_l2 0 {vdd}
+Rcp_l2 csrc_l2 vcp_l2 0.5
+Xib_l2 vin_l2 ib_l2 bench_ibias
+xb_l2 vin_l2 0 ib_l2 nb_l2 nc_l2 pb_l2 pc_l2 pt_l2 revdtc_bias
+XMtail_l2 td_l2 pt_l2 vin_l2 vin_l2 sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vtd_l2 td_l2 0 {vdd*2/3}
+Rup_l2 upsrc up_l2 200
+Rdnb_l2 dnbsrc dnb_l2 200
+xc_l2 vcp_l2 0 up_l2 dnb_l2 nb_l2 nc_l2 pb_l2 pc_l2 vgc_l2 revdtc_cp
+Vam_l2 vgc_l2 vg_l2 0
+Xpass_l2 vpass vg_l2 vdrain revdtc_pass
+Vvg_l2 vgs_l2 0 0.2
+Rh_l2 vgs_l2 vg_l2 1k
 * COPY AT VG = 0.3 V
 Vvin_l3 vsrc_l3 0 {vdd}
 Rvin_l3 vsrc_l3 vin_l3 0.5
 Vcp_l3 csrc_l3 0 {vdd}
 Rcp_l3 csrc_l3 vcp_l3 0.5
-Ib_l3 vin_l3 ib_l3 1u
-Rib_l3 vin_l3 ib_l3 1G
+Xib_l3 vin_l3 ib_l3 bench_ibias
 xb_l3 vin_l3 0 ib_l3 nb_l3 nc_l3 pb_l3 pc_l3 pt_l3 revdtc_bias
 XMtail_l3 td_l3 pt_l3 vin_l3 vin_l3 sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtd_l3 td_l3 0 {vdd*2/3}
@@ -66,8 +81,7 @@ Vvin_mid vsrc_mid 0 {vdd}
 Rvin_mid vsrc_mid vin_mid 0.5
 Vcp_mid csrc_mid 0 {vdd}
 Rcp_mid csrc_mid vcp_mid 0.5
-Ib_mid vin_mid ib_mid 1u
-Rib_mid vin_mid ib_mid 1G
+Xib_mid vin_mid ib_mid bench_ibias
 xb_mid vin_mid 0 ib_mid nb_mid nc_mid pb_mid pc_mid pt_mid revdtc_bias
 XMtail_mid td_mid pt_mid vin_mid vin_mid sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtd_mid td_mid 0 {vdd*2/3}
@@ -83,8 +97,7 @@ Vvin_h3 vsrc_h3 0 {vdd}
 Rvin_h3 vsrc_h3 vin_h3 0.5
 Vcp_h3 csrc_h3 0 {vdd}
 Rcp_h3 csrc_h3 vcp_h3 0.5
-Ib_h3 vin_h3 ib_h3 1u
-Rib_h3 vin_h3 ib_h3 1G
+Xib_h3 vin_h3 ib_h3 bench_ibias
 xb_h3 vin_h3 0 ib_h3 nb_h3 nc_h3 pb_h3 pc_h3 pt_h3 revdtc_bias
 XMtail_h3 td_h3 pt_h3 vin_h3 vin_h3 sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtd_h3 td_h3 0 {vdd*2/3}
@@ -95,13 +108,28 @@ Vam_h3 vgc_h3 vg_h3 0
 Xpass_h3 vpass vg_h3 vdrain revdtc_pass
 Vvg_h3 vgs_h3 0 {vdd-0.3}
 Rh_h3 vgs_h3 vg_h3 1k
+* COPY AT VG = VIN-0.2 V
+Vvin_h2 vsrc_h2 0 {vdd}
+Rvin_h2 vsrc_h2 vin_h2 0.5
+Vcp_h2 csrc_h2 0 {vdd}
+Rcp_h2 csrc_h2 vcp_h2 0.5
+Xib_h2 vin_h2 ib_h2 bench_ibias
+xb_h2 vin_h2 0 ib_h2 nb_h2 nc_h2 pb_h2 pc_h2 pt_h2 revdtc_bias
+XMtail_h2 td_h2 pt_h2 vin_h2 vin_h2 sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vtd_h2 td_h2 0 {vdd*2/3}
+Rup_h2 upsrc up_h2 200
+Rdnb_h2 dnbsrc dnb_h2 200
+xc_h2 vcp_h2 0 up_h2 dnb_h2 nb_h2 nc_h2 pb_h2 pc_h2 vgc_h2 revdtc_cp
+Vam_h2 vgc_h2 vg_h2 0
+Xpass_h2 vpass vg_h2 vdrain revdtc_pass
+Vvg_h2 vgs_h2 0 {vdd-0.2}
+Rh_h2 vgs_h2 vg_h2 1k
 * COPY AT VG = VIN-0.15 V
 Vvin_hi vsrc_hi 0 {vdd}
 Rvin_hi vsrc_hi vin_hi 0.5
 Vcp_hi csrc_hi 0 {vdd}
 Rcp_hi csrc_hi vcp_hi 0.5
-Ib_hi vin_hi ib_hi 1u
-Rib_hi vin_hi ib_hi 1G
+Xib_hi vin_hi ib_hi bench_ibias
 xb_hi vin_hi 0 ib_hi nb_hi nc_hi pb_hi pc_hi pt_hi revdtc_bias
 XMtail_hi td_hi pt_hi vin_hi vin_hi sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtd_hi td_hi 0 {vdd*2/3}
@@ -112,7 +140,7 @@ Vam_hi vgc_hi vg_hi 0
 Xpass_hi vpass vg_hi vdrain revdtc_pass
 Vvg_hi vgs_hi 0 {vdd-0.15}
 Rh_hi vgs_hi vg_hi 1k
-.save i(vam_lo) i(vcp_lo) v(vg_lo) i(vam_l3) i(vcp_l3) v(vg_l3) i(vam_mid) i(vcp_mid) v(vg_mid) i(vam_h3) i(vcp_h3) v(vg_h3) i(vam_hi) i(vcp_hi) v(vg_hi)
+.save i(vam_lo) i(vcp_lo) i(vam_l2) i(vcp_l2) i(vam_l3) i(vcp_l3) i(vam_mid) i(vcp_mid) i(vam_h3) i(vcp_h3) i(vam_h2) i(vcp_h2) i(vam_hi) i(vcp_hi)
 
 .control
 set num_threads=1
@@ -129,6 +157,18 @@ let i_up_lo = -iu_lo * 1e6
 let i_dn_lo = id_lo * 1e6
 let q_net_lo = qb_lo / 2 * 1e15
 let mis_lo = 200 * abs(i_up_lo - i_dn_lo) / (i_up_lo + i_dn_lo)
+
+meas tran qb_l2 integ i(vam_l2) from=395n to=595n > /dev/null
+meas tran qu_l2 integ i(vam_l2) from=795n to=895n > /dev/null
+meas tran qd_l2 integ i(vam_l2) from=1095n to=1195n > /dev/null
+meas tran iu_l2 avg i(vam_l2) from=1600n to=1800n > /dev/null
+meas tran id_l2 avg i(vam_l2) from=2400n to=2600n > /dev/null
+meas tran is_l2 avg i(vcp_l2) from=395n to=595n > /dev/null
+meas tran lk_l2 avg i(vam_l2) from=20n to=95n > /dev/null
+let i_up_l2 = -iu_l2 * 1e6
+let i_dn_l2 = id_l2 * 1e6
+let q_net_l2 = qb_l2 / 2 * 1e15
+let mis_l2 = 200 * abs(i_up_l2 - i_dn_l2) / (i_up_l2 + i_dn_l2)
 
 meas tran qb_l3 integ i(vam_l3) from=395n to=595n > /dev/null
 meas tran qu_l3 integ i(vam_l3) from=795n to=895n > /dev/null
@@ -166,6 +206,18 @@ let i_dn_h3 = id_h3 * 1e6
 let q_net_h3 = qb_h3 / 2 * 1e15
 let mis_h3 = 200 * abs(i_up_h3 - i_dn_h3) / (i_up_h3 + i_dn_h3)
 
+meas tran qb_h2 integ i(vam_h2) from=395n to=595n > /dev/null
+meas tran qu_h2 integ i(vam_h2) from=795n to=895n > /dev/null
+meas tran qd_h2 integ i(vam_h2) from=1095n to=1195n > /dev/null
+meas tran iu_h2 avg i(vam_h2) from=1600n to=1800n > /dev/null
+meas tran id_h2 avg i(vam_h2) from=2400n to=2600n > /dev/null
+meas tran is_h2 avg i(vcp_h2) from=395n to=595n > /dev/null
+meas tran lk_h2 avg i(vam_h2) from=20n to=95n > /dev/null
+let i_up_h2 = -iu_h2 * 1e6
+let i_dn_h2 = id_h2 * 1e6
+let q_net_h2 = qb_h2 / 2 * 1e15
+let mis_h2 = 200 * abs(i_up_h2 - i_dn_h2) / (i_up_h2 + i_dn_h2)
+
 meas tran qb_hi integ i(vam_hi) from=395n to=595n > /dev/null
 meas tran qu_hi integ i(vam_hi) from=795n to=895n > /dev/null
 meas tran qd_hi integ i(vam_hi) from=1095n to=1195n > /dev/null
@@ -182,7 +234,9 @@ let q_up = qu_mid * -1e15
 let q_dn = qd_mid * 1e15
 let i_avg = is_mid * -1e6
 let mismatch = max(max(mis_l3, mis_mid), mis_h3)
-let q_worst = max(max(abs(q_net_l3), abs(q_net_mid)), abs(q_net_h3))
+* the row: mid-range and 0.2 V from either rail
+let q_worst = max(max(abs(q_net_l2), abs(q_net_mid)), abs(q_net_h2))
+let q_rail = max(abs(q_net_lo), abs(q_net_hi))
 let i_leak = lk_mid * 1e9
 let up_lo_pct = 100 * i_up_lo / i_up_mid
 let dn_hi_pct = 100 * i_dn_hi / i_dn_mid
@@ -191,6 +245,7 @@ echo "i_up_ua = $&i_up_mid"
 echo "i_dn_ua = $&i_dn_mid"
 echo "mismatch_pct = $&mismatch"
 echo "q_net_fc = $&q_worst"
+echo "q_net_0p15_fc = $&q_rail"
 echo "q_up_fc = $&q_up"
 echo "q_dn_fc = $&q_dn"
 echo "i_avg_ua = $&i_avg"
@@ -202,6 +257,9 @@ echo "dn_vin_0p15_pct = $&dn_hi_pct"
 echo "i_up_lo_ua = $&i_up_lo"
 echo "i_dn_lo_ua = $&i_dn_lo"
 echo "q_net_lo_fc = $&q_net_lo"
+echo "i_up_l2_ua = $&i_up_l2"
+echo "i_dn_l2_ua = $&i_dn_l2"
+echo "q_net_l2_fc = $&q_net_l2"
 echo "i_up_l3_ua = $&i_up_l3"
 echo "i_dn_l3_ua = $&i_dn_l3"
 echo "q_net_l3_fc = $&q_net_l3"
@@ -211,6 +269,9 @@ echo "q_net_mid_fc = $&q_net_mid"
 echo "i_up_h3_ua = $&i_up_h3"
 echo "i_dn_h3_ua = $&i_dn_h3"
 echo "q_net_h3_fc = $&q_net_h3"
+echo "i_up_h2_ua = $&i_up_h2"
+echo "i_dn_h2_ua = $&i_dn_h2"
+echo "q_net_h2_fc = $&q_net_h2"
 echo "i_up_hi_ua = $&i_up_hi"
 echo "i_dn_hi_ua = $&i_dn_hi"
 echo "q_net_hi_fc = $&q_net_hi"

@@ -12,7 +12,7 @@
 Vvin vsrc 0 {vdd}
 Vload iload_ma 0 pwl(0 0.1 15u 0.1 16u 20 24u 20)
 
-.save v(vout) v(vgr)
+.save v(vout) v(vgr) v(xdut.vout_array)
 .control
 set num_threads=1
 set wr_singlescale
@@ -23,7 +23,10 @@ set vg_lock = "$&vg_lock"
 alterparam vg_start = $vg_lock
 reset
 tran 1n 24u
-wrdata loadreg.txt v(vout)
+wrdata loadreg.txt v(vout) v(xdut.vout_array)
 echo "measure: delta_mv change_mv loadreg.txt v(vout) 14e-6 15e-6 23e-6 24e-6"
+* drop across the output strap from the array to the pin at 20 mA, which the
+* loop takes up since the preprocessing stage senses VOUT at the pin
+echo "measure: strap_mv diff_mv loadreg.txt v(xdut.vout_array) v(vout) 23e-6 24e-6"
 .endc
 .end

@@ -8,7 +8,7 @@ set cores 3
 set rows {
     bias {} i_bias_ua  "bias current from VIN, reference included (uA)"
     bias {} i_tail_ua  "VDTC tail replica current (uA)"
-    bias {} t_start_us "start-up from a 1 us VIN ramp (us)"
+    bias {} t_start_us "start-up after the end of a 2 us VIN ramp (us)"
 
     pre 1.0 vinp_v          "VINP at VREF 1.0 V (V)"
     pre 1.2 vinp_v          "VINP at VREF 1.2 V (V)"
@@ -39,7 +39,7 @@ set rows {
     cp {} i_up_ua          "up current at VG 0.9 V (uA)"
     cp {} i_dn_ua          "down current at VG 0.9 V (uA)"
     cp {} mismatch_pct     "worst up/down mismatch, VG 0.3 V to VIN - 0.3 V (%)"
-    cp {} q_net_fc         "worst net charge a cycle, same VG range (fC)"
+    cp {} q_net_fc         "worst net charge a cycle, VG mid-range and 0.2 V from either rail (fC)"
     cp {} up_0p15_pct      "up current at VG 0.15 V (% of nominal)"
     cp {} dn_vin_0p15_pct  "down current at VIN - 0.15 V (% of nominal)"
     cp {} i_avg_ua         "average supply current (uA)"

@@ -11,7 +11,7 @@
 
 set batches {
     {core}
-    {pass}
+    {pass cp bias top}
     {loop loadrange revdtc}
 }
 

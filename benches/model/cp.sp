@@ -7,7 +7,8 @@ model cp: revdtc_cp currents with VG at mid-range, UP held high, then DNB held l
 * SUPPLY AND BIAS
 Vvin vsrc 0 {vdd}
 Rvin vsrc vin 0.5
-Ibias vin ibias 1u
+.include ../ibias_source.inc
+Xib vin ibias bench_ibias
 Xbias vin 0 ibias nb nc pb pc pt revdtc_bias
 * the bias PT leg's load: the VDTC tail, its drain held at 2/3 of VIN
 XMtail td pt vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
