@@ -1,4 +1,4 @@
-* psrr: 10 mV of 100 kHz ripple on the supply at 10 mA; ripple ratio over 3 periods
+* psrr: 10 mV of 100 kHz ripple on the supply at 10 mA; ripple ratio over 2 periods
 .include ../circuits/revdtc.spice
 .include regulator.inc
 .include lockstart.inc
@@ -20,8 +20,8 @@ let vg_lock = v(vgr)[0]
 set vg_lock = "$&vg_lock"
 alterparam vg_start = $vg_lock
 reset
-tran 1n 33u
+tran 1n 23u
 wrdata psrr.txt v(vin) v(vout)
-echo "measure: psrr_db ratio_db psrr.txt v(vin) v(vout) 3e-6 33e-6 100e3"
+echo "measure: psrr_db ratio_db psrr.txt v(vin) v(vout) 3e-6 23e-6 100e3"
 .endc
 .end

@@ -5,8 +5,10 @@ The plan was reviewed before any design work, by reading only, against the speci
 requirements. Each finding was worked as a concrete failing case, fixed in the plan and given a
 test or run. Two later reviews followed: one of the VDTC's self-timed reset, which replaced the
 planned reset through the CLK-low half (DR10, DR11), and a second reading of the plan and the
-specification (SR1, SR2). Nothing was simulated in any review; the figures below come from the
-runs named under the table.
+specification (SR1, SR2). After the specification was met, a review of the landed design (the
+drawn core, the benches and the model, with single benches run at single corners) gave LR1-LR7
+and MR1, and a reading of the plan to draw the whole regulator gave DR15. Nothing was simulated in
+the plan reviews; the figures below come from the runs named under the table.
 
 Runs named in the table:
 
@@ -22,6 +24,12 @@ Runs named in the table:
 - **schematic error run**: ``signoff sim signoff/revdtc.toml error --schematic``, 2026-12-21,
   the same 20 seeds a corner as the full run.
 - **make mc**: 200 samples at tt and ff_cold on the schematic, 2026-12-21 (blocks.md).
+- **leaf runs**: ``signoff run`` of ``signoff/core.toml``, ``pass.toml``, ``cp.toml`` and
+  ``bias.toml`` on the redrawn leaves, 2026-12-22 (06:08-07:40 UTC), and ``signoff run
+  signoff/top.toml`` on the whole regulator (07:43 UTC, commit 41b6658).
+- **spot runs**: ``signoff sim`` of one bench at one corner on the whole extraction,
+  2026-12-22 (07:45-08:10 UTC, the same commit); the bench and corner are named with each
+  figure.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +144,86 @@ Runs named in the table:
        reports the worst of each figure with its phase.
      - step bench, rows undershoot, overshoot, settle_up, settle_down
      - The eight phases spread the undershoot by 16-23 mV a corner; worst undershoot 249 mV (ff_hot, phase 0 ns), overshoot 244 mV (ss_hot, phase 62.5 ns), both within 300 mV (full run).
+   * - LR1 the VDTC declares no ports
+     - A Tcl procedure named ``port`` hid Magic's command, so the VDTC's GDS carried labels
+       and no ports; placed in a parent it extracted as ``.subckt revdtc_vdtc VSS``.
+     - the top cell cannot be matched
+     - The procedure is renamed; all eight ports are made in the schematic's order.
+     - LVS of the top cell (``signoff/top.toml``)
+     - The VDTC read back into a fresh Magic and placed in a parent extracts with its eight ports; the whole regulator matches its schematic (leaf runs).
+   * - LR2 the VDTC's guard rings reach metal only through li
+     - The mirror's p-tap ring, about 393 um round, had 4 contacts: about 3.5 kohm of li to the
+       middle of a long side.
+     - substrate noise and offset
+     - Full-metal rings on every side, strapped by metal3 spines to the edge rails.
+     - DRC, LVS; core offset on the extraction
+     - DRC zero in Magic and KLayout, LVS match; core offset 0.36-0.53 mV at the five corners against 3 mV (leaf runs).
+   * - LR3 a 185 um mirror row in a 93 % empty cell
+     - The row's common centroid cancels a linear gradient only (mean x^2 5215, 979, 2674,
+       132 um^2 for DP, OP, DN, ON), and chip-level fill lands unevenly beside matched parts.
+     - matching
+     - A two-row mirror, DP DN OP ON OP ON DP DN over ON OP DN DP DN DP ON OP with end dummies:
+       every device has mean x = y = 0, mean x^2 604.3 um^2 and mean y^2 3.24 um^2. The cell
+       is 115.0 x 62.9 um (was 195 x 81.2). No fill exclusion or dummy fill yet: Magic's fill
+       block read back as obstruction and halved the extracted wiring capacitance, so it was
+       left out (signoff/pending).
+     - core offset and the capacitance of each matched net pair on the extraction
+     - DRP 56.64 / DRN 56.63 fF, VTP 25.31 / VTN 25.26 fF; DRP picks up 1.62 fF from VTP and VTN, DRN 1.63 fF (was 0.86 and 1.35); core offset 0.36-0.53 mV (leaf runs).
+   * - LR4 pins that the level above cannot route as a pair
+     - VINP and VINN left the VDTC 39 um apart on different sides, and the preprocessing stage
+       at opposite ends; CLK drove 0.29 um^2 of gate with no diode.
+     - offset from the routing; antenna ratio
+     - VINP and VINN leave both cells on metal2, 2 um apart about each cell's axis with a VSS
+       shield between, facing each other; the top cell abuts them. A kit antenna diode sits
+       at the VDTC's CLK pin.
+     - top-cell LVS; capacitance of VINP and VINN on the whole extraction
+     - LVS match; VINP 37.15 fF and VINN 37.09 fF on the whole extraction (leaf runs).
+   * - LR5 the bench's bias reference is ideal and starts the bias block
+     - An ideal 1 uA source from VIN put IBIAS at 534 V in the start-up bench's operating
+       point; the reference leg has a zero-current state that only the ideal source broke.
+     - start-up
+     - Every bench feeds IBIAS through a kit pfet mirror on VIN (``bench_ibias``), and the
+       bias block has a start-up circuit of its own that draws nothing once started.
+     - start-up row of ``signoff/bias.toml`` at every corner; the startup row of revdtc.toml
+     - Every bias line within 10 % by 3.36 us after the end of a 2 us ramp at worst (ss_cold, NB) against 4 us; without the start-up circuit the block still starts, 2.8-4.1 us after the ramp (leaf runs). The regulator's startup row on the new source: 1.24 mV, settled within 12 mV by 7.5 us (spot run, ss_cold).
+   * - LR6 the damping lower bound is not a bound
+     - At ff_hot, 0.1 mA, VREF 1.3 V the level drifted 0.69 mV across the step, so the
+       measured ring was the light-load creep; a creep of the other sign reads a true 43.5 deg
+       as 55.7 deg.
+     - a stability row that can pass wrongly
+     - The ringing is read on the difference of two runs from the same start, with and without
+       the step; the formula's ceiling is stated (a damping ratio of 1 reads 76.35 deg).
+     - ``signoff/loop.toml`` rerun
+     - On the difference of two runs at ff_hot: at least 58.5 deg at 0.1 mA (VREF 1.3 V) and 69.4 deg at 20 mA (VREF 1.0 V), against 48.5 deg read on one run before (spot run, ff_hot). On the schematic at ff_hot, 0.1 mA, VREF 1.3 V, a lead of 3 us read 44.6 deg and 6 us 56.7 deg (design notes).
+   * - LR7 benches that judge before they settle
+     - loadreg read its 0.1 mA value 5-6 us after a forced start, while VOUT still crept 2 mV at
+       ff_hot; the settle rows took their final value inside the window they judged.
+     - load regulation and settling rows
+     - A 15 us light-load plateau; 8 us step plateaus, windows from 5 to 7 us after the edge,
+       the final value from 7 to 8 us.
+     - rows load_reg, settle_up, settle_down
+     - At ff_hot on the whole extraction settle_up 0.50 mV and settle_down 0.39 mV (spot run); load regulation 3.84 mV at ff_hot on the schematic with the 15 us plateau, against 1.96 mV read with the short one.
+   * - MR1 the error at 0.1 mA breaks 10 mV
+     - The error bench at 0.1 mA, ff_hot, VREF 1.0 V read 13.2 mV at sample 7 of the 20 seeds,
+       every sample above VREF: the pump's source gave 7.9 uA against the sink's 9.8 uA 0.15 V
+       below VIN, -7.6 fC a cycle, and the switch at the rail end let the source device drain
+       about 10 fC from VG after every pulse.
+     - breaks the error row at light load
+     - The switch moved between the source device and the cascode in every unit, a low-VDSsat
+       source, a minimum switch, the stack nodes as shared diffusion: at most 1.70 fC a cycle
+       0.2 V from either rail (ff_cold), 2.14 fC at 0.15 V (ss_hot).
+     - rows error_light (0.1 mA, ff_hot) and error_heavy (20 mA, ss_hot) of
+       ``signoff/loadrange.toml``, VREF 1.0 and 1.3 V, 20 samples; the pump's net-charge row
+       in ``signoff/cp.toml``
+     - error_light 6.74 mV at worst (VREF 1.0 V, sample 10) against 13.2 mV before (spot run, ff_hot); error_heavy runs in the final CI run
+   * - DR15 with capacitance-only extraction the Kelvin sense is never tested
+     - The array-to-pin strap at minimum EM widths is about 1 ohm, 18-20 mV at 20 mA, invisible
+       to a C-only extraction, so a tap on the strap would pass.
+     - load regulation
+     - VOUT_SENSE is its own net in the top schematic, joined at the pin through a kit metal
+       resistor; the strap from the array to the pin is a kit metal resistor
+       (sky130_fd_pr__res_generic_m4, 20 x 4 um), which LVS compares and the simulation
+       carries.
+     - top-cell LVS; row output_strap of ``signoff/top.toml``; load regulation on the whole
+       extraction
+     - LVS match; the strap drops 0.27 mV at 20 mA (ss_hot) and the load regulation there reads 0.23 mV (leaf runs, top.toml).

@@ -23,6 +23,16 @@ its clock generator and undershoot compensator.
 
 ## Results
 
+The whole regulator is drawn (`make layout`: five leaf cells and the top cell `revdtc`, with
+its GDS and LEF in build/layout) and every row runs on the extraction of the whole macro, the
+top cell's routing, the output strap and the sense tap included. On that extraction, single
+benches at single corners of 2026-12-22 (spot runs, doc/design_review.rst) read: undershoot
+249.6 mV and overshoot 241.8 mV at ff_hot, settling within 0.5 mV; the 0.1 mA error 6.74 mV at
+worst over 20 samples at ff_hot (13.2 mV before the pump was redrawn); start-up 1.24 mV at
+ss_cold; ground current 30.3 uA at tt; loop damping at least 58.5 deg at ff_hot; the model's
+margins 74.4 and 87.3 deg at tt. The table below is the last full run, on the extracted core
+with the other blocks as schematics.
+
 Every row is judged by `signoff run` in `make test`, the command that CI runs. The run named
 **full run** below is `.ci/run` on a clean clone of 2026-12-22, started at 03:13 UTC on commit
 bd916bd, which runs `make test` (SIGNOFF PASS on all three configurations). The model's figures
@@ -166,8 +176,15 @@ Dated 2026-12-22.
   enables its core (below 0.5 uA no pulse), a start-up from a VIN ramp is outside it, and its
   pump loses current only in the last 50 mV to either rail, where the block keeps 77-94 % of
   its current 150 mV from them.
-- Only the preprocessing stage and the VDTC are drawn. The charge pump, bias and pass cell are
-  schematics with estimated wire loads, and the top cell keeps its estimated routing loads.
+- The VDTC's matched parts have neither a fill exclusion nor symmetric dummy fill yet
+  (signoff/pending): Magic's fill-block layers read back as obstruction in the extraction.
+- The macro is 270.65 x 177.2 um, with about 80 x 100 um empty at its lower left, since the
+  bias block (176.6 x 60.5 um) spans the column beside the pass cell.
+- The sign-off on the whole extraction takes longer than the 30 minute aim: 171 transistors
+  against about 110 before, two runs for each loop-damping point and the load-range rows.
+- The VIN pin rail lies over the pass cell's own VIN strip, so VIN has no strap of its own; the
+  cell's inner VIN metal is not extracted (capacitance only), about 1 mV at 20 mA by estimate out
+  of the 0.32 V of headroom at 1.62 V and VREF 1.3 V.
 - Supply rejection at 100 kHz is 9.4-14.6 dB against the 20 dB stretch row. With VG tied to
   VOUT by Cc, the output follows VIN until the loop acts, so rejection is about \|1 + T\| at
   100 kHz; a feed-forward from VIN to VG is the planned remedy.
@@ -186,8 +203,6 @@ Dated 2026-12-22.
   to 2.9 MHz (the model bench's pre deck). The loop's damping there reads at least 52 deg on the
   extracted core, and the model, which carries the pole, gives 71.5 deg of phase margin at
   0.1 mA (a trial run of the model bench at ss_cold, 2026-12-22).
-- The charge pump's net charge per cycle reaches about 4 fC at ss_hot with VG 0.3 V below VIN,
-  against a 2 fC block budget (sub-threshold creep of the switched stack nodes).
 - At the fast-hot crossing at 1.62 V the VDTC's gain is 0.11 ns/mV against about 0.3 planned.
 - Copies made with m= on a kit device draw about the mismatch of one unit, so the pass cell,
   the pump units and the VDTC tail (schematic) are simulated with more mismatch than a real

@@ -57,6 +57,31 @@ Each entry is a failure met while designing, with its cause and the fix.
   stretch row gates nothing, so nothing fails under its row. Fix: they stand as
   a note in signoff/pending.
 
+- **The loop-damping bench read the light-load creep as ringing.** At ff_hot, 0.1 mA, VREF 1.3 V the
+  level drifted 0.69 mV between the windows before and after the step, more than the 0.30 mV floor,
+  and the measured ring was VOUT returning to its level before the step. Cause: one run holds both the
+  step response and the creep that the pump shows with no step at all. Fix: two runs from the same
+  near-lock start, with and without the step (alterparam and reset keep the mismatch), and the ringing
+  read on their difference.
+- **A 3 us lead-in was too short for the difference.** With the edge 3 us after the near-lock start at
+  ff_hot, 0.1 mA, VOUT was still moving by 3-4 mV, and the response read 51.7 deg from a lobe that
+  was the two runs' limit cycles out of step. Fix: the edge 6 us after the start, as before.
+- **The load-regulation bench read its 0.1 mA value while VOUT still crept.** Cause: 5-6 us after a
+  start forced to VOUT = VREF, VOUT still moved by about 2 mV at ff_hot. Fix: a 15 us light plateau
+  (delta 3.84 mV at ff_hot on the schematic, 1.96 mV on the extracted core with the short one).
+- **The step bench took each settle row's final value inside the window it judged.** Fix: 8 us
+  plateaus; windows from 5 to 7 us after the edge, the final value from 7 to 8 us. The longer
+  segments (161 clock periods) put the 12.5 ns phase past 100 us, where echo's six digits lose
+  0.5 ns; the phases now run 87.5, 75, 62.5, 50, 37.5, 12.5, 25, 0 ns, so that every time past 100 us
+  is a whole nanosecond.
+- **The ideal bias source put IBIAS at 534 V in the start-up bench's operating point.** Cause: an
+  ideal 1 uA source from VIN with VIN at zero. Fix: every bench feeds IBIAS through a kit pfet mirror
+  on VIN (benches/ibias_source.inc), so IBIAS stays below VIN.
+- **The finger merge refused the pass cell's extraction.** Cause: Magic writes a dummy's perimeter of
+  1343 um as `ps=1.343k`. Fix: a trailing k is read as a thousand; any other suffix still fails.
+- **The pass bench read Cc from the MIM instance**, which a drawn cell does not have. Fix: the
+  gate-to-output capacitance from the AC current into the held VOUT.
+
 ## Preprocessing stage
 
 - **The first cut drew 7.8 uA at VREF 1.2 V, tt.** Cause: the diode load
@@ -188,6 +213,97 @@ finished cells are in blocks.md.
   strap that no longer reached its column once the contacts were shortened
   (LVS: an extra pfet, TAIL split).
 
+### The drawn core repaired
+
+- **The VDTC's GDS declared no ports.** Failed: read into a fresh Magic and placed in a parent, the
+  cell extracted as `.subckt revdtc_vdtc VSS`, seven of its eight ports gone. Cause: the layout
+  script defined `proc port`, which hid Magic's own `port` command, so the labels were never made
+  ports. Fix: the procedure is `pin` (label, then `port make N` in the schematic's order); the same
+  test now extracts `.subckt revdtc_vdtc VIN VSS CLK VINP VINN PT UP DNB`.
+- **Ring corners broke Magic's contact width rule.** Failed: the first full-metal guard rings gave 8
+  `licon.1`/`mcon.1` errors at their corners. Cause: each side's contact strip stopped on the
+  other side's centre line, leaving a notch of 0.085 um at each corner. Fix: the strips run 0.085 um
+  past both ends, so the corners are filled squares.
+- **A timing capacitor too close to the VTP riser.** Failed: Magic's `capm.11` (MIM to unrelated
+  metal3, 1.34 um) with the capacitors at x = 8.5 um. Fix: capacitors at x = 9.0 um.
+- **Matched tracks with unequal spans were not matched.** Failed: in the first two-row mirror
+  (five tracks a row, order reversed between rows) VTP carried 24.25 fF and VTN 25.68 fF, and
+  VTP's share of coupling to VSS was 1.5 fF less. Cause: the track beside the VSS source track was
+  VTP's short span (21.5 um) in one row and VTN's long span (64.5 um) in the other. A second order
+  (VSS between every drain net) made the VTP and VTN totals equal but left DRP 0.35 fF more
+  coupling to VTP and VTN than DRN, because the columns only cross the tracks whose spans reach
+  them. Fix: the diode drains (DRP, DRN) go inward to the gate tracks between the rows and only
+  VTP, VTN and VSS go outward, so no DRP or DRN wire meets a VTP or VTN wire but where the risers
+  cross the gate tracks. Result: C(DRP,VTP) 0.973 / C(DRN,VTN) 0.982 fF, C(DRP,VTN) 0.649 /
+  C(DRN,VTP) 0.652 fF.
+- **Equal couplings showed an offset the old layout had hidden.** Failed: on the symmetric mirror
+  the core offset at tt rose from -0.15 mV (old cell, same bench and circuits) to -0.63 mV.
+  Cause (found by swapping capacitor groups between the two extracted netlists): the old cell's
+  unequal DRP/DRN-to-VTP/VTN coupling (DRN 0.49 fF more) happened to cancel about 0.45 mV of the
+  offset that the logic's own asymmetries give; the largest of those is RSTB's channel track,
+  which ran from the axis to the right only, so that VTN coupled 0.335 fF to it and VTP 0.206 fF.
+  Fix: RSTB's track reaches as far left of the axis as right over the timing nodes (both 0.33
+  fF); -0.43 mV at tt. The rest comes from the logic rows, which are not mirror images past the
+  first stages (SN2 22.1 fF against SP2 20.5 fF).
+- **The fault check cannot run on a layout outside build/layout.** With `-D layout_dir=...` the
+  planted fault's `make layout` writes build/layout in its copy while LVS reads the other folder,
+  so the fault "no item of lvs went from pass to fail". The fault itself is caught: the patched
+  preprocessing stage gives "the ports VINP and VINN are shorted" in `signoff extract`.
+- **A fill-block layer corrupts the capacitance extraction.** Failed: with Magic's `fillblock`
+  painted over the pair, the mirrors and the capacitors (GDS 62/24, 105/52, 107/24, 112/4, 117/4),
+  the sign-off's extraction gave VTP 8.2 fF of wiring capacitance instead of 25.3 fF, DRP 26.2
+  instead of 56.6 fF, VTP to VSS 3.3 instead of 14.6 fF. Cause: reading the GDS, Magic turns each
+  metal fill-block layer into that metal's obstruction type wherever there is no metal, and its
+  extraction treats the obstruction as a shield between the wires and the substrate. The
+  diffusion block (`obsactive`) cannot be painted over devices at all (Magic: "can't overlap
+  those layers", and the n-tap under it stops counting). Fix: none in the cell; the fill block is
+  left out, so that the extraction stays true. Either symmetric dummy fill drawn as tied metal, or
+  a fill-exclusion marker added above the signed-off cell (at the chip, after extraction), is
+  still to be chosen.
+
+### The pass cell
+
+- **One-sided gate bus impossible at L 0.15.** Planned: gate contacts on the inner side of each row
+  only (topc/botc), source straps in met1 out of the other side. Cause: below L 0.26 the kit's pfet
+  generator forces alternating gate contacts for nf > 1 and ignores topc/botc, so every row has
+  gate pads on both sides. Fix: a met1 gate bus on each side of each row (gA, gB, gC), joined by
+  met1 bars beyond the row ends, and sources and drains lifted to met2 strips that cross the buses.
+  The dummies are the end fingers of the same generated row (nf = 122), whose pads fall on the
+  side their neighbour leaves free, so each is tied to VIN beside the bus.
+- **Separate nf = 1 dummies do not line up.** A probe of the generator with one gate contact
+  (topc 1 botc 0) put the diffusion 0.18 um off centre and the contacts 0.22 um from the gate
+  instead of 0.24 um. Cause: the generator centres the device's bounding box, contacts included.
+  Fix: dummies drawn inside the row, as above.
+- **Wide-metal spacing in Magic's full rules (376 errors on the first draw).** Drains stopped
+  0.2 um from the VIN met2 plane, the VOUT band ended 0.2 um from the plane's side, the VG island
+  sat 0.3 um inside the VOUT met3 plane and the VG met4 bar 0.3 um from the MIM bottom-plate met4
+  strips. Cause: metal wider than 3 um needs 0.28 um on met2 (met2.3a/b, which also counts the
+  last 0.28 um of a narrow strip joined to the plane) and 0.4 um on met3 and met4 (met3.3d,
+  met4.5b). Fix: drains end 0.6 um short of the plane, the plane's hole clears the first source
+  strip by 0.28 um, the met3 hole round the island is 0.45 um, the VG bar keeps 0.46 um.
+- **A single-cut VG stack.** The first drawn stack from the met4 bar to gB had one via2 cut,
+  about 3-4 ohm alone, more than the whole gate strap. Fix: 16 via1, 12 via2 and 16 via3 cuts
+  (under 1 ohm by the kit's typical via resistances).
+
+### The top cell
+
+- **The top cell shorted VIN to VSS.** Cause: the VIN trunk on the right
+  edge started at the VSS rail's upper edge, and abutting shapes on one layer
+  join. Fix: the trunk starts 1 um above the rail.
+- **The pump's pfet array came out as a net of its own in the top cell's LVS
+  (33 pfet bodies on an unnamed well).** Cause: the pump's VIN is a metal1 ring
+  inside the cell, which no strap reached. Fix: each of the pump's rings taken
+  out of the cell on metal1 below the pulse lines' metal3, then up to the VIN
+  rail or down to the VSS rail on metal4 beside the cell.
+- **Magic met3.2 between two via stacks of one net** (VG, at the pump's pin)
+  and between the end stacks of two signal pins. Cause: stacks 0.8 um square
+  on tracks 0.8 and 1.0 um apart. Fix: the upper channel starts 1.5 um above
+  the VDTC, and the lower channel's tracks are 1.2 um apart.
+- **A metal4 strap painted over its own rm4 marker left no resistor** in a
+  first trial of the output strap: Magic replaced rm4 by metal4 and the array
+  joined the pin directly. Fix: the marker alone between the two metal4
+  pieces.
+
 ## Bias and charge pump
 
 - **Bias start-up took 6-7 us.** Cause: the 0.25-0.5 uA legs slew 1 pF
@@ -210,10 +326,83 @@ finished cells are in blocks.md.
 - **Bleeder currents on the switched stack nodes doubled the net-charge
   spread.** Cause: a unit lifted above its drain conducts in reverse into VG.
   Fix: removed.
-- **Net charge per cycle reaches 4.2 fC at ss_hot with VG 0.3 V below VIN.** Cause:
-  after each pulse the stack nodes keep charging slowly from VG through the unit
-  and cascode (sub-threshold creep), and near a rail VG clips that creep on one
-  side only; it grows with unit area and temperature. Open.
+- **Net charge per cycle reached 4.2 fC at ss_hot with VG 0.3 V below VIN.** Cause:
+  after each pulse the stack nodes kept charging slowly from VG through the unit
+  and cascode (sub-threshold creep), and near a rail VG clipped that creep on one
+  side only. Fixed with the redrawn pump below.
+
+### The redrawn pump
+
+- **The pump put -7.6 fC a cycle into VG with VG 0.15 V below VIN at ff_hot
+  (+8.4 fC 0.15 V above VSS).** Cause: with the switch at the rail end, the
+  matched source device keeps conducting after the switch opens, so the charge
+  of its source node, about 10 fC (as much as the 1 ns pulse itself), comes out
+  of VG after every pulse; near either rail VG clips the stack nodes of the
+  polarity nearest it, which loses that tail and 20 % of its current, while the
+  other polarity keeps both. Fix: the switch between the source device and the
+  cascode, so that the source drains only its own node when off; the source at
+  a low VDSsat (90-93 % of its current 0.15 V from the rail); a minimum switch
+  and a small cascode; the stack nodes as shared diffusion.
+- **The first pump with the switch in the middle sank no current.** Cause: its
+  inner nodes were named nb and pb, which SPICE reads as the ports NB and PB.
+  Fix: n1, n2, p1, p2.
+- **Switches of L 0.15 um leaked 130 nA into VG at ff_hot (13 fC a cycle).**
+  Cause: with the source and cascode on while idle, the switch alone blocks,
+  with no stack below it. Fix: L 0.2 um, 2 nA.
+- **One switch for all ten units put 4-5 fC more into every pulse.** Cause: the
+  ten source drains on one node, which VG recharges at each turn-on. Fix: a
+  switch in every unit.
+- **With separate contacted diffusion on each stack node the net charge spread
+  +-3 to 4 fC over VG at the hot corners; unit stacks of one width lost 20-25 %
+  of their current 0.15 V from the rails.** Cause: stack-node junctions; a
+  narrow source device has a high VDSsat. Fix: one strip of diffusion a unit,
+  the narrow switch on its upper edge, 0.075 um clear of its wider neighbours.
+- **The drawn pump gave 4.2-4.5 fC a cycle at ss_hot against 2.0 fC on its
+  schematic.** Cause: the generator's contact columns with metal1 on every
+  stack node, and the kit's perimeter convention (gate edges count), about
+  double the stack nodes' capacitance of the schematic's estimate. Fix: no
+  metal1 on the stack nodes (3.3 fC), then source devices of half the area at
+  the same W/L (nfet W0.7 L0.7, pfet W1.4 L0.35), whose junctions set the
+  charge (1.88 fC at ss_hot on the extraction, +0.9 to +1.5 fC at mid-range).
+- **The drawn pump's net charge sat +0.9 to +1.5 fC at mid-range at every
+  corner, about 1-2 mV of offset in the loop.** Cause: the source's stack
+  nodes larger than the sink's. Fix: sink cascode W1, source cascode W1.5
+  (were W0.6 and W2): +0.74 to +1.05 fC at mid-range, at most 1.70 fC at 0.2 V
+  from either rail (signoff run signoff/cp.toml, 2026-12-22).
+- **LVS: four extra nfets after the source devices shrank.** Cause: the
+  dummies' inner node, an L-shaped merged contact too narrow for Magic to cut,
+  no longer reached the metal1 plate that ties the dummy to VSS. Fix: a
+  dummy's three devices stand apart, each with its own contacts. (The units'
+  merged contacts are uncut too; their stack nodes are the shared diffusion
+  alone, which is what the design wants.)
+- **A switched metal2 line over the units added coupling into their stack
+  nodes.** Fix: UP and DNB leave the arrays in metal3 at their two contacts and
+  run outside the guard rings.
+- **Magic: 11 poly-spacing errors with the rows 0.7 um apart.** Cause: a gate
+  contact head 0.11 um from the next row's gate end. Fix: 0.85 um.
+- **Magic crashed (segmentation fault) in its DRC check.** Cause: the cell that
+  had been flattened into revdtc_cp was deleted. Fix: keep it in memory.
+- **Clearing the stack nodes' contacts (erase, repaint diffusion) left
+  diffusion slivers that broke poly.7.** Fix: remove only metal1 and mcon.
+
+### The bias block with its own start-up
+
+- **On a reference limited to VIN the block started at every corner without a
+  start-up circuit, but 2.8-4.1 us after a 2 us ramp.** Cause: IBIAS rises to
+  VIN until the cascode line NC is up, which pulls PC down through its sink and
+  so starts the NC leg; the 0.26 uA legs then slew their 1 pF. Fix: a start-up
+  circuit (kicks while a capacitor-coupled node is high, cleared by NB).
+- **A plain pull-down on PC during start-up made it slower (6.7 us).** Cause:
+  PC fell to 0.07 V and NC overshot to 1.33 V; both legs of 0.26 uA then took
+  microseconds to come back. Fix: PC held only down to a pfet threshold, NC
+  lifted by a follower to a VGS below its value: 1.2-2.9 us after the ramp.
+- **The NB line, a current into the pump, needs a pfet source of 1 uA.** The
+  PT diode's copy, cascoded by PC, gives 0.91-0.99 uA; no leg of its own.
+- **Magic capm.11 with the MIM capacitors 25.5 um apart.** Cause: a
+  neighbour's bottom plate 0.84 um from a capm edge (1.34 um required). Fix:
+  26.5 um.
+- **Magic met3.2 at the bottom-plate vias to the rails.** Cause: via squares
+  reaching past the end of their strap. Fix: strap carried over the vias.
 
 ## Real-number model and its bench
 
