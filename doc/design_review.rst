@@ -215,7 +215,7 @@ Runs named in the table:
      - rows error_light (0.1 mA, ff_hot) and error_heavy (20 mA, ss_hot) of
        ``signoff/loadrange.toml``, VREF 1.0 and 1.3 V, 20 samples; the pump's net-charge row
        in ``signoff/cp.toml``
-     - error_light 6.74 mV at worst (VREF 1.0 V, sample 10) against 13.2 mV before (spot run, ff_hot); error_heavy runs in the final CI run
+     - error_light 6.74 mV at worst (VREF 1.0 V, sample 10) against 13.2 mV before (spot run, ff_hot); error_heavy 10.31 mV at ss_hot, VREF 1.0 V, sample 19, one of 40 samples over 10 mV (final CI run of 2026-12-22, commit 72f13c8): open, in signoff/pending
    * - DR15 with capacitance-only extraction the Kelvin sense is never tested
      - The array-to-pin strap at minimum EM widths is about 1 ohm, 18-20 mV at 20 mA, invisible
        to a C-only extraction, so a tap on the strap would pass.

@@ -180,8 +180,13 @@ Dated 2026-12-22.
   (signoff/pending): Magic's fill-block layers read back as obstruction in the extraction.
 - The macro is 270.65 x 177.2 um, with about 80 x 100 um empty at its lower left, since the
   bias block (176.6 x 60.5 um) spans the column beside the pass cell.
-- The sign-off on the whole extraction takes longer than the 30 minute aim: 171 transistors
-  against about 110 before, two runs for each loop-damping point and the load-range rows.
+- The sign-off on the whole extraction took 3735 s (62 minutes) on 8 cores in the CI run of
+  2026-12-22 (commit 72f13c8), against the 30 minute aim: 171 transistors against about 110
+  before, two runs for each loop-damping point and the load-range rows.
+- Both circuit faults (swapped_vdtc_inputs, small_cc) patch schematics, which the whole
+  extraction no longer simulates; they must be redrawn into the layout scripts (signoff/pending).
+- The error at 20 mA, ss_hot, VREF 1.0 V reads 10.31 mV at one of 20 samples (row error_heavy of
+  signoff/loadrange.toml, the same CI run); at 0.1 mA, ff_hot, it reads at most 6.74 mV.
 - The VIN pin rail lies over the pass cell's own VIN strip, so VIN has no strap of its own; the
   cell's inner VIN metal is not extracted (capacitance only), about 1 mV at 20 mA by estimate out
   of the 0.32 V of headroom at 1.62 V and VREF 1.3 V.
