@@ -318,5 +318,23 @@ fails "mismatch: sign and magnitude disagree" {mc::read_run [mc_run mc_sign]} "*
 fails "mismatch: no run" {mc::read_run [file join $scratch mc nowhere]} "*no file*"
 fails "mismatch: no error rows" {mc::read_run [mc_run mc] load_reg} "*no row*"
 
+# a run with --at: ss_cold vref=1.0 gives -1.5, +4, +0.5, listed in both orders
+foreach name {mc_at mc_at_reversed} {
+    if {[catch {mc::read_run [mc_run $name]} run]} {
+        same "$name: read" $run "a run"
+        continue
+    }
+    same "$name: the corner keeps its set point" [dict keys $run] {{ss_cold vref=1.0}}
+    lassign [mc::statistics [dict get $run {ss_cold vref=1.0}]] n mean sigma worst where
+    near "$name: count" $n 3 0
+    near "$name: mean" $mean 1.0 1e-12
+    near "$name: sigma" $sigma [expr {sqrt(7.75)}] 1e-12
+    near "$name: worst" $worst 4.0 1e-12
+    near "$name: worst sample" $where 2 0
+    near "$name: table row" [string first "| ss_cold vref=1.0 | 3 | +1.00 | 2.78 | +4.00 | 2 |" [mc::table $run]] 0 1e9
+}
+fails "mismatch --at: garbled place" {mc::read_run [mc_run mc_at_garbled]} "*names no corner and sample*"
+fails "mismatch --at: log under the bare corner" {mc::read_run [mc_run mc_at_folder]} "*no file*ss_cold_vref_1.0_sample_1*"
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -29,7 +29,9 @@ proc mc::figure_in {path name} {
 
 # Samples of row in a run folder: a dict corner -> list of {sample signed_mv}.
 # values.csv holds only the judged |VOUT - VREF| (err_mv); the sign comes from
-# each sample's post.log (verr_signed_mv), and the two must agree.
+# each sample's post.log (verr_signed_mv), and the two must agree. A run with
+# --at names its place "CORNER NAME=VALUE sample N", its folder
+# CORNER_NAME_VALUE_sample_N; the corner is then "CORNER NAME=VALUE".
 proc mc::read_run {dir {row error} {bench error}} {
     set lines [read_lines [file join $dir spec values.csv]]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -44,7 +46,7 @@ proc mc::read_run {dir {row error} {bench error}} {
         }
         lassign $fields name where value unit
         if {$name ne $row} continue
-        if {![regexp {^(\S+) sample (\d+)$} $where -> corner sample]} {
+        if {![regexp {^(\S+(?: [a-z][a-z0-9_]*=\S+)*) sample (\d+)$} $where -> corner sample]} {
             error "mc: values.csv row '$line' names no corner and sample"
         }
         if {![string is double -strict $value] || $unit ne "mV"} {
@@ -54,7 +56,8 @@ proc mc::read_run {dir {row error} {bench error}} {
             error "mc: $corner sample $sample is listed twice"
         }
         dict set seen "$corner $sample" 1
-        set log [file join $dir spec $bench ${corner}_sample_$sample post.log]
+        set folder [string map {" " _ = _} $corner]_sample_$sample
+        set log [file join $dir spec $bench $folder post.log]
         set signed [figure_in $log verr_signed_mv]
         if {abs(abs($signed) - $value) > 1e-4 * abs($value) + 1e-6} {
             error "mc: $corner sample $sample: verr_signed_mv $signed disagrees with err_mv $value"

@@ -96,19 +96,19 @@ list the stretch rows that stay unmet and the budgets of the plan that are misse
 
 | command | what it does |
 |---|---|
-| `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv` |
+| `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv`; like every target that simulates, it first builds the cells' GDS and merged extraction where they are missing or older than their layout scripts, schematics, `signoff/top.toml` or `tools/merge_fingers.tcl`, and reuses them otherwise |
 | `make test` | the measurement, merge, plot and model-bench tests, the model's own tests (`make test-model`), the chip team's model bench (`make model`), `make layout`, `make extract`, then `signoff run` on each configuration in `signoff/` (core.toml first, then loop.toml and revdtc.toml at the same time), then `signoff/pending` |
 | `make test-model` | the real-number model's own tests in Icarus: the loop against the closed form of the published design's Section IV, each of K_PRE, K_VDTC, I_CP, fs and Cc doubled in turn, the pass table, the pulse charge, the parameter reader |
 | `make model` | the model alone for the chip team (`model/tb_chip.sv` on `model/params/tt.txt`): start-up, both load steps and a VREF change, each figure beside its limit; fails on a miss or an unknown output |
-| `make model-params` | reruns the model bench's block decks at tt and writes `model/params/tt.txt` |
-| `make layout` | runs the two Magic scripts in `layout/` into `build/layout/*.gds` |
-| `make extract` | Magic's extraction of the two drawn cells (`signoff extract`), with each device's parallel fingers merged into one instance, into `build/extracted/*.merged.spice`, the netlists the sign-off simulates |
-| `make layout-png` | draws the two cells to `doc/*.png` (needs the klayout module, `PYTHON_EXE`) |
-| `make bench B=step C=ss_hot` | one bench at one corner (benches and corners are listed on a wrong name) |
-| `make plots` | reruns the typical function and step benches and redraws the two PNG plots in `doc/` |
-| `make datasheet-plots` | reruns the step bench at ff_hot, the load curve and the model bench at tt, and draws the datasheet's plots in `doc/` from them and from the `make mc` record |
-| `make crossings` | each block's bench at the crossings of the ranges, outside CI, into `build/crossings/` |
-| `make mc` | the error bench with 200 mismatch samples at tt and ff_cold, outside CI, into `build/mc/` |
+| `make model-params` | reruns the model bench's block decks at tt (on the extraction, built where needed) and writes `model/params/tt.txt` |
+| `make layout` | runs every Magic script in `layout/`, whatever the timestamps: the five leaves, then the top `revdtc` from their GDS, into `build/layout/*.gds` and `build/layout/revdtc.lef` |
+| `make extract` | remakes the layout, then Magic's extraction of the six drawn cells (`signoff extract`), whatever the timestamps, with each device's parallel fingers merged into one instance, into `build/extracted/*.merged.spice`, the netlists the sign-off simulates |
+| `make layout-png` | draws the six cells, the top `revdtc` included, to `doc/*.png` from their GDS, built where needed (needs the klayout module, `PYTHON_EXE`) |
+| `make bench B=step C=ss_hot` | one bench at one corner, on the extraction, built where needed (benches and corners are listed on a wrong name) |
+| `make plots` | reruns the typical function and step benches (on the extraction, built where needed) and redraws the two PNG plots in `doc/` |
+| `make datasheet-plots` | reruns the step bench at ff_hot, the load curve and the model bench at tt (on the extraction, built where needed), and draws the datasheet's plots in `doc/` from them and from the `make mc` record in `build/mc` |
+| `make crossings` | each block's bench at the crossings of the ranges, on the schematics (`tools/crossings.toml` lists no layout), outside CI, into `build/crossings/` |
+| `make mc` | the error bench at 1 mA, outside CI, on the extraction (built where needed): 200 mismatch samples at tt and ff_cold into `build/mc/`, then 100 at VREF 1.0 V and ss_cold into `build/mc_vref1.0/`, each summarised in its `mc.md` (`MC_SAMPLES`, `MC_LOW_SAMPLES` and `MC_JOBS` change the counts and cores) |
 
 `make test` is the test command that CI runs (`.ci/run`). The full run took 26 minutes on 8 cores
 (1572 s in all, 1466 s of it the sign-off, as `make test` prints it). `.ci/run` on the next

@@ -35,6 +35,30 @@ the output error is set by offsets, not by loop gain.
 | IBIAS | input | VIN | 1 uA reference current into the cell |
 | VOUT | output | VREF | regulated output; sensed at the cell |
 
+## The macro
+
+![revdtc, the top cell](revdtc.png)
+
+The whole regulator is one hard macro, `revdtc`, drawn from its five leaves (`doc/revdtc.png`,
+from build/layout/revdtc.gds by `make layout-png`). Its abstract is build/layout/revdtc.lef,
+which `make layout` writes (layout/revdtc.tcl, Magic's `lef write -hide`); the figures below
+were read from the one built on 2026-12-22 from the layout scripts of this commit. SIZE is
+270.650 by 177.205 um (0.0480 mm2), origin at the lower left.
+
+| pin | layer | rectangle (um, lower left to upper right) | place |
+|---|---|---|---|
+| VIN | met4 | (0.000, 171.205) to (270.650, 177.205) | rail along the top edge, 6 um wide |
+| VSS | met4 | (0.000, 0.000) to (270.650, 6.000) | rail along the bottom edge, 6 um wide |
+| VOUT | met4 | (0.000, 108.005) to (109.860, 114.005) | strip under the pass cell, from the left edge, 6 um wide |
+| CLK | met3 | (270.250, 169.605) to (270.650, 170.005) | 0.4 um square on the right edge |
+| VREF | met3 | (270.250, 75.500) to (270.650, 75.900) | 0.4 um square on the right edge |
+| IBIAS | met3 | (270.250, 74.300) to (270.650, 74.700) | 0.4 um square on the right edge |
+
+The LEF gives no direction or use for the pins (the Ports table above does). Its obstructions
+cover the rest of the cell on met1 to met4, 0.4 um clear of each pin on its own layer, so a
+parent reaches VIN, VSS and VOUT on met4 from above and the three signals on met3 at the right
+edge.
+
 ## Conditions
 
 | parameter | min | typ | max | unit |

@@ -81,6 +81,20 @@ Each entry is a failure met while designing, with its cause and the fix.
   1343 um as `ps=1.343k`. Fix: a trailing k is read as a thousand; any other suffix still fails.
 - **The pass bench read Cc from the MIM instance**, which a drawn cell does not have. Fix: the
   gate-to-output capacitance from the AC current into the held VOUT.
+- **`make sim` on a fresh clone stopped at once** ("extracted of revdtc: there is no file
+  build/extracted/revdtc.merged.spice"), and so did every other target that simulates. Cause: only
+  `make test` ran `make layout` and `make extract`. Fix: the GDS, LEF and extraction of each cell
+  are file targets on their layout scripts, the leaves' GDS for the top, the schematics,
+  signoff/top.toml and tools/merge_fingers.tcl; every simulating target depends on the merged
+  netlists, which are reused until a source changes.
+- **File targets alone would let a planted fault run on the unpatched cell** (found in review of
+  the rework above, not seen in a run). Cause: a fault patches a copy of the project and its build
+  folder; a build folder copied after the patch, or with later times kept, makes the GDS look newer
+  than the patched script, and make reuses it. Fix: `make layout` and `make extract` (and
+  `make test`) remake every cell whatever the times.
+- **The mismatch summary refused a run with `--at`.** Cause: signoff names such a sample "ss_cold
+  vref=1.0 sample 1" and its folder ss_cold_vref_1.0_sample_1. Fix: tools/mc.tcl reads the set
+  point as part of the corner.
 
 ## Preprocessing stage
 
