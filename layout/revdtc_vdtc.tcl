@@ -187,6 +187,214 @@ proc logic_dev {name type w l d gate s x y side} {
     return $pins
 }
 
+# DUMMY FILL
+# The kit's chip fill (generate_fill.py, style wafflefill in sky130A.tech) puts 2 um squares
+# 0.8 um apart on li and metal1-4 and 5 um squares 1.6 um apart on metal5, 3 um from
+# wiring, then finer squares closer in. Here its coarse squares, tied to VSS, since a
+# floating square is a net of its own in the extraction (2,200 of them slowed the core bench
+# 130 times). li and metal1-4 share one grid, so that a square ties to the one above by a
+# via and to its neighbours by necks; metal5 ties down to the metal4 squares under it.
+#   layer: size spacing neck via-half-size (the via to the layer below)
+set fillgrid {
+    li {2.0 0.8 0.5 0}
+    m1 {2.0 0.8 0.5 0.085}
+    m2 {2.0 0.8 0.5 0.13}
+    m3 {2.0 0.8 0.5 0.14}
+    m4 {2.0 0.8 0.5 0.16}
+    m5 {5.0 1.6 1.6 0.59}
+}
+# the via from each layer to the one above
+array set fillvia {li mcon m1 via1 m2 via2 m3 via3 m4 via4}
+set fillkeep 3.0
+# the types that block each layer's fill, with a least keep-out where a rule asks more
+# (capm.11: 1.34 um from a MIM to other metal3); li also keeps 0.2 um off diffusion and poly
+set fillblocks {
+    li {locali viali ndiffc pdiffc nsubdiffcont psubdiffcont ndiodec polycont}
+    m1 {metal1 viali via1}
+    m2 {metal2 via1 via2}
+    m3 {metal3 via2 via3 {mimcap 1.34}}
+    m4 {metal4 via3 mimcap mimcapcontact}
+    m5 {metal5 via4}
+    lidev {ndiff pdiff nsubdiff psubdiff ndiode nmos pmos nmoslvt pmoslvt poly}
+}
+
+# the cell's rectangles in um, by type, from a flattened copy
+proc flat_rects {} {
+    global rects
+    flatten revdtc_vdtc_flat
+    load revdtc_vdtc_flat
+    save build/layout/revdtc_vdtc_flat
+    load revdtc_vdtc
+    cellname delete revdtc_vdtc_flat
+    set um [cif scale out]
+    set f [open build/layout/revdtc_vdtc_flat.mag]
+    set type ""
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>$} $line -> type]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2]} {
+            lappend rects($type) [list [expr {$x1 * $um}] [expr {$y1 * $um}] [expr {$x2 * $um}] [expr {$y2 * $um}]]
+        }
+    }
+    close $f
+    file delete build/layout/revdtc_vdtc_flat.mag
+}
+
+# the grid of a layer: square i, j at x ((i + 0.5) p), y (yb + j p), i from -nx to nx - 1,
+# mirror images i and -i - 1 about x = 0, over the cell (half-width xw, height yh); a row
+# lies on the input pair's centre, so that the grid turns into itself about it
+proc fill_geom {layer xw yh} {
+    global fillgrid fillkeep fillturn
+    lassign [dict get $fillgrid $layer] s sep
+    set p [expr {$s + $sep}]
+    set nx [expr {int(floor(($xw - $fillkeep) / $p + 0.5 - $s / (2.0 * $p)))}]
+    set yc [lindex $fillturn 0]
+    set yb [expr {$yc - $p * floor(($yc - $fillkeep - $s / 2.0) / $p + 1e-9)}]
+    set ny [expr {int(floor(($yh - $fillkeep - $s / 2.0 - $yb) / $p)) + 1}]
+    return [list $s $p $nx $yb $ny]
+}
+
+# the squares of a layer that keep clear of obs (each x1 y1 x2 y2 keep-out), as "i,j",
+# a square only where its mirror image is clear too
+proc fill_free {layer obs xw yh} {
+    lassign [fill_geom $layer $xw $yh] s p nx yb ny
+    foreach item $obs {
+        lassign $item x1 y1 x2 y2 k
+        set ilo [expr {max(-$nx, int(floor(($x1 - $k - $s / 2.0) / $p - 0.5 + 1e-6)) + 1)}]
+        set ihi [expr {min($nx - 1, int(ceil(($x2 + $k + $s / 2.0) / $p - 0.5 - 1e-6)) - 1)}]
+        set jlo [expr {max(0, int(floor(($y1 - $k - $s / 2.0 - $yb) / $p + 1e-6)) + 1)}]
+        set jhi [expr {min($ny - 1, int(ceil(($y2 + $k + $s / 2.0 - $yb) / $p - 1e-6)) - 1)}]
+        for {set i $ilo} {$i <= $ihi} {incr i} {
+            for {set j $jlo} {$j <= $jhi} {incr j} {set occ($i,$j) 1}
+        }
+    }
+    # over the input pair, whose halves are a half turn of each other, a square goes in
+    # only where its half-turn image is clear too
+    lassign $::fillturn yc dy
+    set jc [expr {round(($yc - $yb) / $p)}]
+    set free {}
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set m [expr {-$i - 1}]
+            set js [list $j]
+            if {abs($yb + $j * $p - $yc) <= $dy} {lappend js [expr {2 * $jc - $j}]}
+            set ok 1
+            foreach jj $js {
+                if {$jj < 0 || $jj >= $ny || [info exists occ($i,$jj)] || [info exists occ($m,$jj)]} {set ok 0}
+            }
+            if {$ok} {lappend free $i,$j $m,$j}
+        }
+    }
+    return $free
+}
+
+# union-find over squares named layer:i,j
+proc uf_find {a} {
+    global ufp
+    while {$ufp($a) ne $a} {set a [set ufp($a) $ufp($ufp($a))]}
+    return $a
+}
+proc uf_join {a b} {
+    global ufp
+    set ufp([uf_find $a]) [uf_find $b]
+}
+
+# every layer's squares, joined by necks and vias and tied to the VSS spines (metal3 at
+# x = +-xs, from y1 to y2) by metal4 straps from the outer column; only squares so tied
+# are drawn; returns the count a layer
+proc fill_all {xw yh xs y1 y2} {
+    global rects fillgrid fillkeep fillblocks fillvia ufp
+    flat_rects
+    set layers {li m1 m2 m3 m4 m5}
+    foreach layer $layers {
+        set obs {}
+        foreach tk [dict get $fillblocks $layer] {
+            lassign [concat $tk 0] t kmin
+            if {![info exists rects($t)]} continue
+            foreach r $rects($t) {lappend obs [concat $r [expr {max($fillkeep, $kmin)}]]}
+        }
+        if {$layer eq "li"} {
+            foreach t [dict get $fillblocks lidev] {
+                if {[info exists rects($t)]} {foreach r $rects($t) {lappend obs [concat $r 0.2]}}
+            }
+        }
+        set sqs($layer) [fill_free $layer $obs $xw $yh]
+        foreach k $sqs($layer) {set ufp($layer:$k) $layer:$k; set on($layer:$k) 1}
+    }
+    set ufp(VSS) VSS
+    # necks to the right and up, vias to the same square above
+    foreach layer $layers up {m1 m2 m3 m4 "" ""} {
+        foreach k $sqs($layer) {
+            lassign [split $k ,] i j
+            foreach n [list [expr {$i + 1}],$j $i,[expr {$j + 1}]] {
+                if {[info exists on($layer:$n)]} {uf_join $layer:$k $layer:$n}
+            }
+            if {$up ne "" && [info exists on($up:$k)]} {uf_join $layer:$k $up:$k}
+        }
+    }
+    lassign [fill_geom m4 $xw $yh] s4 p4 nx4 yb4
+    lassign [fill_geom m5 $xw $yh] s5 p5 nx5 yb5
+    foreach k $sqs(m5) {
+        lassign [split $k ,] i j
+        set x5 [expr {($i + 0.5) * $p5}]
+        set y5 [expr {$yb5 + $j * $p5}]
+        foreach k4 $sqs(m4) {
+            lassign [split $k4 ,] i4 j4
+            if {abs(($i4 + 0.5) * $p4 - $x5) <= ($s5 - $s4) / 2.0 - 0.2 && abs($yb4 + $j4 * $p4 - $y5) <= ($s5 - $s4) / 2.0 - 0.2} {
+                uf_join m5:$k m4:$k4
+                lappend down($k) $k4
+            }
+        }
+    }
+    set straps {}
+    foreach k $sqs(m4) {
+        lassign [split $k ,] i j
+        set y [expr {$yb4 + $j * $p4}]
+        if {($i == $nx4 - 1 || $i == -$nx4) && $y > $y1 + 0.5 && $y < $y2 - 0.5} {
+            uf_join m4:$k VSS
+            lappend straps $k
+        }
+    }
+    # draw what is tied
+    set root [uf_find VSS]
+    set counts {}
+    foreach layer $layers up {m1 m2 m3 m4 m5 ""} {
+        set wn [lindex [dict get $fillgrid $layer] 2]
+        lassign [fill_geom $layer $xw $yh] s p nx yb
+        set h [expr {$s / 2.0}]
+        set n 0
+        foreach k $sqs($layer) {
+            if {[uf_find $layer:$k] ne $root} continue
+            incr n
+            lassign [split $k ,] i j
+            set x [expr {($i + 0.5) * $p}]
+            set y [expr {$yb + $j * $p}]
+            sq $layer $x $y $h
+            if {[info exists on($layer:[expr {$i + 1}],$j)]} {hw $layer $x [expr {$x + $p}] $y $wn}
+            if {[info exists on($layer:$i,[expr {$j + 1}])]} {vw $layer $x $y [expr {$y + $p}] $wn}
+            if {$up eq "m5"} continue
+            if {$up ne "" && [info exists on($up:$k)]} {sq $fillvia($layer) $x $y [lindex [dict get $fillgrid $up] 3]}
+        }
+        lappend counts $layer $n/[llength $sqs($layer)]
+    }
+    # metal5 to metal4: a via on each metal4 square under a metal5 square
+    foreach k [array names down] {
+        if {[uf_find m5:$k] ne $root} continue
+        foreach k4 $down($k) {
+            lassign [split $k4 ,] i j
+            sq via4 [expr {($i + 0.5) * $p4}] [expr {$yb4 + $j * $p4}] [lindex [dict get $fillgrid m5] 3]
+        }
+    }
+    foreach k $straps {
+        lassign [split $k ,] i j
+        set x [expr {($i + 0.5) * $p4}]
+        set xe [expr {$i < 0 ? -$xs : $xs}]
+        set y [expr {$yb4 + $j * $p4}]
+        hw m4 $x [expr {$xe + ($i < 0 ? -0.2 : 0.2)}] $y 0.6
+        sq via3 $xe $y 0.16
+    }
+    return $counts
+}
+
 proc main {} {
     global yvin yvss frame
     file delete -force build/layout/revdtc_vdtc.gds
@@ -608,6 +816,12 @@ proc main {} {
         foreach y [list $ypm $yvin] {v12 $x $y}
     }
 
+    # DUMMY FILL
+    # mirror pairs about the axis, tied to VSS: the matched parts see equal fill, and the
+    # chip's coarse fill finds no room beside them
+    set ::fillturn [list $yp [expr {$xpe + 0.5}]]
+    set fillcount [fill_all $xw $ytop $xout [expr {$ybr - 0.5}] [expr {$yvss + 0.5}]]
+
     # PORTS, in the schematic's order
     pin VIN m1 [expr {-$xw + 0.5}] [expr {$ytop - 0.3}] 1
     pin VSS m1 [expr {-$xw + 0.5}] 0.2 2
@@ -635,7 +849,7 @@ proc main {} {
     puts "revdtc_vdtc: pins VINP [g [expr {-$xpin}]], VSS 0, VINN [g $xpin] (lower edge, metal2);\
         CLK [g $portx(CLK)], UP [g $portx(UP)], DNB [g $portx(DNB)] (upper edge, metal3); PT left edge at y [g [expr {$ytl + 1.8}]]"
     puts "revdtc_vdtc: [format %.2f [expr {[box width] * $um}]] x [format %.2f [expr {[box height] * $um}]] um,\
-        $ntracks channel tracks; wrote build/layout/revdtc_vdtc.gds"
+        $ntracks channel tracks; fill squares $fillcount; wrote build/layout/revdtc_vdtc.gds"
 }
 
 if {[catch {main} err]} {

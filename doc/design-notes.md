@@ -261,6 +261,71 @@ finished cells are in blocks.md.
   a fill-exclusion marker added above the signed-off cell (at the chip, after extraction), is
   still to be chosen.
 
+### Dummy fill in the VDTC
+
+The VDTC now carries its own fill (layout/revdtc_vdtc.tcl, DUMMY FILL), drawn in mirror pairs
+about the axis so that the chip's fill cannot land unevenly beside the matched parts. The kit's
+fill (`generate_fill.py` with the `wafflefill` style of `sky130A.tech`) adds li and metal1-4 in
+2 um squares 0.8 um apart, 3 um from wiring, then 1 um, 0.58 um and 0.3-0.5 um squares down to
+0.3-0.5 um from wiring, and metal5 in 5 um and 3 um squares 1.6 um apart, 3 um from wiring; its
+density targets are 35-60 % (metal5 45-76 %, `check_density.py`). The cell draws the coarse
+squares: li and metal1-4 on one grid, one row on the input pair's centre, each square 3 um from
+its layer's wiring (1.34 um more from the MIMs on metal3), joined to its neighbours by 0.5 um
+necks and to the square above by a via; metal5 ties down to the metal4 squares under it; metal4
+straps from the outer column tie all of it to the VSS spines. Only squares so tied are drawn: 6
+of 26 free places on metal1, 114 of 146 on metal2, all on metal3-5 (332, 674, 96), none of the
+152 on li, which has no metal1 square above it to tie to. Figures from `make layout extract`,
+the extracted `revdtc_vdtc.spice` (capacitors summed a net), `signoff sim signoff/core.toml
+core --corner tt,ss_cold -j 2` (before: `-D extracted=` a copy of the previous commit's
+extraction) and the function bench at tt on the whole extraction (`signoff sim CONFIG
+function --corner tt -j 1`, CONFIG a scratch copy of revdtc.toml naming either extraction),
+2026-12-22:
+
+| figure | before | after |
+|---|---|---|
+| VINP, VINN | 17.91, 17.87 fF (0.23 %) | 26.17, 26.33 fF (0.60 %) |
+| DRP, DRN | 56.64, 56.63 fF (0.02 %) | 73.86, 74.15 fF (0.39 %) |
+| VTP, VTN | 25.31, 25.26 fF (0.17 %) | 34.23, 34.14 fF (0.26 %) |
+| VDTC wiring, all nets | 585.7 fF | 771.0 fF |
+| core offset, tt / ss_cold | -0.43 / -0.46 mV | -0.30 / -0.37 mV |
+| gain, tt / ss_cold | 0.172 / 0.248 ns/mV | 0.194 / 0.282 ns/mV |
+| t_min, tt / ss_cold | 19.6 / 26.9 ns | 22.0 / 30.0 ns |
+| function, tt, VREF 1.0 / 1.2 / 1.3 | 0.49 / 0.48 / 0.29 mV | 0.44 / 0.39 / 0.87 mV |
+
+Magic DRC in the script, `signoff run signoff/core.toml --only drc,lvs` and `signoff run
+signoff/top.toml --only drc,lvs,pex` pass. The extracted VDTC has 45 nets before and after.
+
+- **Floating squares made the extraction too large to simulate.** Failed: all the kit's passes
+  drawn as floating squares gave 21,800 squares, each its own net, and 170,000 capacitors in the
+  VDTC's extraction; the coarse and medium passes alone gave 2,200 nets and 19,800 capacitors,
+  and the core bench's first transient took 8 minutes against 3.6 s. Cause: Magic extracts each
+  floating square as a net with its couplings. Fix: the squares are tied to VSS, so they add no
+  net, only capacitance to VSS.
+- **Mirror-only fill left the input pair unequal.** Failed: VINP 28.33 fF, VINN 27.58 fF (2.7 %),
+  VTP and VTN 1.0 % apart. Cause: the pair's halves are a half turn of each other, not mirror
+  images, so a fill mirrored about the axis alone met VINP's and VINN's vias at other heights.
+  Fix: a grid row on the pair's centre, and over the pair a square only where its half-turn
+  image is free too; VINP and VINN then 0.60 % apart.
+- **Fill against a MIM.** Failed: Magic's `capm.11` (1.34 um from a MIM to other metal3) on the
+  metal3 squares beside the timing capacitors. Fix: the MIMs keep metal3 squares 1.34 um off.
+- **Dangling metal5 necks.** Failed: `met5.1` where a neck ran to an untied square. Cause: metal5
+  squares were not joined through their necks when ties were counted. Fix: necks join squares on
+  every layer, so a neck only meets a drawn square.
+- **The kit's fill types are not used.** Magic's `m1fill`..`m5fill` read from GDS datatype 28
+  connect like metal but have heights and no capacitance rules in `sky130A.tech` (its
+  capacitance rules name `allm1`, which leaves `m1fill` out), so drawn as such they would shield
+  like the fill block above; the squares are drawn on the drawing layers. Read from the
+  technology file, not tried in an extraction.
+- **Still open.** The fill costs capacitance: 9 fF on each timing node, 17 fF on DRP and DRN,
+  8 fF on VINP and VINN. Builds without one layer (which also drops what ties through it) put
+  VTP's at 2.5 fF from metal3 and below, 3.4 from metal4 and 3.0 from metal5 over the MIMs' top
+  plates, and DRP's at 9.4, 6.4 and 1.4 fF. t_min reaches 30.0 ns at ss_cold against the 25 ns
+  budget (26.9 ns before); smaller timing capacitors may take it back (not tried). The kit's finer
+  passes can still place floating squares 0.3-3 um from wiring and on the li, metal1 and metal2
+  places left untied; a fill exclusion over the matched parts would keep them out, but a
+  fill-block layer reads back as obstruction in the sign-off's extraction (above; not run
+  again here). The top cell's LEF now has a metal5 obstruction over the VDTC.
+
 ### The pass cell
 
 - **One-sided gate bus impossible at L 0.15.** Planned: gate contacts on the inner side of each row
