@@ -27,7 +27,7 @@ ifneq ($(filter extract test,$(MAKECMDGOALS)),)
 REMAKE_EXTRACT := FORCE
 endif
 
-.PHONY: sim test test-measure test-model model model-params layout extract layout-png signoff bench plots datasheet-plots crossings mc FORCE
+.PHONY: sim test test-measure test-model model model-params layout extract layout-png signoff bench plots datasheet-plots crossings mc error-sweep FORCE
 .DELETE_ON_ERROR:
 
 # function bench at typical
@@ -126,6 +126,13 @@ datasheet-plots: $(MERGED)
 # 3 cores); writes build/crossings/table.md
 crossings:
 	tclsh tools/crossings.tcl
+
+# error bench at VREF 1.0 V, 0.1, 1 and 20 mA, 20 mismatch samples a point at
+# every corner, outside CI and at low priority; the table in build/sweep/mc.md
+error-sweep: $(MERGED)
+	nice -n 10 signoff sim $(CONFIG) error --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 \
+	    --at vref=1.0 --at iload0_ma=0.1,1,20 $(if $(MC_JOBS),-j $(MC_JOBS)) --out build/sweep; \
+	status=$$?; tclsh tools/mc.tcl build/sweep || exit 1; exit $$status
 
 # error bench at 1 mA, outside CI and at low priority: 200 mismatch samples at
 # tt and ff_cold into build/mc, 100 at VREF 1.0 V and ss_cold (the lowest

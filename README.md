@@ -109,6 +109,7 @@ list the stretch rows that stay unmet and the budgets of the plan that are misse
 | `make datasheet-plots` | reruns the step bench at ff_hot, the load curve and the model bench at tt (on the extraction, built where needed), and draws the datasheet's plots in `doc/` from them and from the `make mc` record in `build/mc` |
 | `make crossings` | each block's bench at the crossings of the ranges, on the schematics (`tools/crossings.toml` lists no layout), outside CI, into `build/crossings/` |
 | `make mc` | the error bench at 1 mA, outside CI, on the extraction (built where needed): 200 mismatch samples at tt and ff_cold into `build/mc/`, then 100 at VREF 1.0 V and ss_cold into `build/mc_vref1.0/`, each summarised in its `mc.md` (`MC_SAMPLES`, `MC_LOW_SAMPLES` and `MC_JOBS` change the counts and cores) |
+| `make error-sweep` | the error bench at VREF 1.0 V, 0.1, 1 and 20 mA, 20 mismatch samples a point at every corner, outside CI, on the extraction (built where needed), summarised in `build/sweep/mc.md` |
 
 `make test` is the test command that CI runs (`.ci/run`). The full run took 26 minutes on 8 cores
 (1572 s in all, 1466 s of it the sign-off, as `make test` prints it). `.ci/run` on the next
