@@ -11,8 +11,8 @@
 #   y -5.5..-4   diodes: dummy, B, A, dummy (the common centroid of the pair)
 #   y -6.7       p-tap ring, VSS
 #   y -7.6       VIN edge rail, fed from t1 at both ends
-# Only li, m1 and m2 are drawn: m3 and up stay free for a pair of MIM
-# capacitors over the two halves, VREF-VINP left and VOUT-VINN right.
+# Only li, m1 and m2 carry wiring; m3 to m5 hold the dummy fill, mirrored
+# about x = 0 and tied to VSS through the shield.
 
 set out build/layout
 set fet sky130::sky130_fd_pr__nfet_01v8_lvt
@@ -72,6 +72,55 @@ proc crossover {ya yb} {
     rect m1 [expr {-$p-0.115}] [expr {$ym-0.115}] [expr {$p+0.115}] [expr {$ym+0.115}]
     vm1 -$p [expr {$ym - $s*0.115}] [expr {$yb + $s*0.13}]
     via -$p $yb
+}
+
+# DUMMY FILL
+# The kit's chip fill puts 2 um squares 0.8 um apart on metal1-4 and 5 um squares
+# 1.6 um apart on metal5, 3 um from wiring. Metal3 and up are empty over this cell,
+# so they get those squares here: columns mirrored about x = 0 (one on the axis),
+# 1.5 um inside the cell's edge so that the top cell's straps beside it keep
+# clear. Metal1 and metal2 have no place 3 um from wiring. The squares are tied to
+# VSS, since a floating square is a net of its own in the extraction: the metal3
+# rows by necks to a spine on the axis and a via onto the VSS shield, each metal4
+# square by a via to the one below, each metal5 square to the metal4 one under it.
+# No row lies over a crossover (each y range in skip), where one net runs in metal2
+# and its twin in metal1: metal3 above would load the two unequally.
+proc fill {xw y1 y2 yshield skip} {
+    set p 2.8
+    set n [expr {int(floor(($xw - 1.5 - 1.0) / $p))}]
+    set rows {}
+    for {set yr [expr {$y2 - 1.5 - 1.0}]} {$yr >= $y1 + 1.5 + 1.0} {set yr [expr {$yr - $p}]} {
+        set clear 1
+        foreach {ya yb} $skip {
+            if {$yr + 1.0 > $ya - 0.5 && $yr - 1.0 < $yb + 0.5} {set clear 0}
+        }
+        if {$clear} {lappend rows $yr}
+    }
+    foreach yr $rows {
+        rect m3 [expr {-$n*$p}] [expr {$yr-0.25}] [expr {$n*$p}] [expr {$yr+0.25}]
+        for {set i -$n} {$i <= $n} {incr i} {
+            set x [expr {$i*$p}]
+            rect m3 [expr {$x-1.0}] [expr {$yr-1.0}] [expr {$x+1.0}] [expr {$yr+1.0}]
+            rect m4 [expr {$x-1.0}] [expr {$yr-1.0}] [expr {$x+1.0}] [expr {$yr+1.0}]
+            rect via3 [expr {$x-0.16}] [expr {$yr-0.16}] [expr {$x+0.16}] [expr {$yr+0.16}]
+        }
+    }
+    rect m3 -0.25 [lindex $rows end] 0.25 [expr {$yshield+0.2}]
+    rect via2 -0.14 [expr {$yshield-0.14}] 0.14 [expr {$yshield+0.14}]
+    set count [expr {2 * [llength $rows] * (2*$n + 1)}]
+
+    # metal5: every third column and row, over a metal4 square
+    set m [expr {int(floor(($xw - 1.5 - 2.5) / (3*$p)))}]
+    foreach yr [lrange $rows 0 end] k [lsearch -all $rows *] {
+        if {$k % 3 || $yr - 2.5 < $y1 + 1.5} continue
+        for {set i -$m} {$i <= $m} {incr i} {
+            set x [expr {3*$i*$p}]
+            rect m5 [expr {$x-2.5}] [expr {$yr-2.5}] [expr {$x+2.5}] [expr {$yr+2.5}]
+            rect via4 [expr {$x-0.59}] [expr {$yr-0.59}] [expr {$x+0.59}] [expr {$yr+0.59}]
+            incr count
+        }
+    }
+    return $count
 }
 
 proc pin {name layer x y idx} {
@@ -182,6 +231,10 @@ proc draw {} {
     vm2 0 [expr {$y(dtop)-0.435}] $y(top)
     via 0 $y(rtop)
 
+    # DUMMY FILL over the whole cell; the shield takes the tie below the pins
+    set fillcount [fill $xp [expr {$y(vin)-0.4}] $y(top) [expr {$y(dtop)+0.3}] \
+        [list [expr {$y(t3)-0.2}] [expr {$y(t2)+0.2}] [expr {$y(g1)-0.2}] [expr {$y(g2)+0.2}]]]
+
     # PORTS, in the schematic's order
     pin VIN m1 [expr {0.3-$xp}] $y(vin) 1
     pin VSS m1 [expr {0.3-$xp}] [expr {$y(top)-0.3}] 2
@@ -203,7 +256,7 @@ proc draw {} {
     }
     gds write $out/revdtc_pre.gds
     set um [cif scale out]
-    puts "revdtc_pre: [format %.2f [expr {[box width]*$um}]] x [format %.2f [expr {[box height]*$um}]] um, wrote $out/revdtc_pre.gds"
+    puts "revdtc_pre: [format %.2f [expr {[box width]*$um}]] x [format %.2f [expr {[box height]*$um}]] um, $fillcount fill squares, wrote $out/revdtc_pre.gds"
 }
 
 if {[catch draw err]} {
