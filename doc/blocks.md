@@ -326,6 +326,63 @@ mismatch once, from its whole W (the kit's model reads `mult`), where n fingers 
 that average. The worst samples differ because the netlists hold other device instances, which
 draw other values from the same seeds.
 
+### The error at VREF 1.0 V, stage by stage
+
+Each block alone with 20 mismatch samples on the project's seeds, on the whole-extraction
+netlists of 2026-12-22 (commit c22da43), from a scratch configuration with these rows:
+`signoff sim build/lr9/blocks.toml pre --corner ss_cold,tt,ss_hot --samples 20` (rows `at
+vref = [1.0, 1.3]`); `... vdtc --corner C --samples 20 --at vcm=VINP1.0,VINP1.3` (row `at
+full = 0`), its inputs at the stage's own VINP at that corner; `... core --corner
+ss_cold,tt,ss_hot --samples 20` (offset_signed_mv, rows `at vref = [1.0, 1.3]`). The error
+bench: `signoff sim signoff/loadrange.toml error --corner C --samples 20 --at vref=1.0 --at
+iload0_ma=I`. All 2026-12-22. Standard deviations over the 20 samples (n - 1), in mV at VOUT
+unless stated; each pair is VREF 1.0 / 1.3 V.
+
+| figure | ss_cold | tt | ss_hot |
+|---|---|---|---|
+| preprocessing stage, offset at VOUT | 1.24 / 1.14 | 1.17 / 1.13 | 1.17 / 1.14 |
+| K_PRE | 0.533 / 0.666 | 0.590 / 0.705 | 0.603 / 0.709 |
+| VDTC, offset at its input | 1.24 / 1.21 | 1.20 / 1.16 | 1.32 / 1.29 |
+| VDTC referred to VOUT (divided by K_PRE) | 2.33 / 1.82 | 2.03 / 1.64 | 2.19 / 1.82 |
+| the two in quadrature | 2.64 / 2.15 | 2.35 / 1.99 | 2.48 / 2.15 |
+| core with bias and pump as load (offset_signed_mv) | 2.83 / 2.39 | 2.64 / 2.27 | 3.02 / 2.54 |
+| error bench at 0.1 mA (ss_cold, tt) or 20 mA (ss_hot), VREF 1.0 V | 3.71 | 2.92 | 4.01 |
+
+The stage's own offset is the same at both VREF ends and every corner (followers 80 um2 and
+diodes 24 um2 a side, nfet_01v8_lvt 5.46 mV um; the diode's weight gm_D/gm_F is 0.64 at
+ss_cold, VREF 1.0 V). The VDTC's offset is its input pair's (pfet_01v8_lvt 150 um2 a side,
+10.9 mV um: 1.26 mV), and K_PRE, lowest at VREF 1.0 V, multiplies it at VOUT.
+The charge pump with its bias, 20 samples at ss_cold (`signoff sim build/lr9/blocks.toml cp
+--corner ss_cold --samples 20`, VG 0.9 V): up and down currents 9.78 and 9.95 uA, each with a
+standard deviation of 1.62 uA (17 %), their difference 2.56 uA (26 %); net charge a cycle with
+the bench's 1 ns overlap 2.34 fC, which through the core's gain (0.210 ns/mV, 9.87 uA) is
+1.13 mV at VOUT, and 3.9 mV over the loop's 3.19 ns overlap at ss_cold (model bench). The
+error bench's excess over the core at ss_cold, 0.1 mA, is 2.40 mV in quadrature, between the
+two.
+
+Trials on copies of the whole extraction under build/ (schematics copied beside them so that
+signoff accepts them), the same seeds, error bench at VREF 1.0 V, 20 samples, and the loop
+bench `signoff sim CONFIG loopstep --corner ss_cold --at vref=1.0 --at iload0_ma=0.1`
+(pm_min_deg), 2026-12-22:
+
+| trial | ss_cold, 0.1 mA: sigma / worst (mV) | tt, 0.1 mA | ss_hot, 20 mA | damping, ss_cold, VREF 1.0 V, 0.1 mA (deg) |
+|---|---|---|---|---|
+| none (the extraction as drawn) | 3.71 / -8.64 | 2.92 / -7.72 | 4.01 / -10.31 | 50.3 |
+| A: cross-coupled pair W 2 / L 16 beside each diode, now W 4 / L 16 (K_PRE 0.55 to 0.70 at ss_cold, 0.64 to 0.78 at ff_hot) | 2.85 / -6.86 | not run | not run | 35.3 |
+| B: VDTC input pair as pfet_01v8, same size (fails the VDTC's headroom, below) | 2.76 / -6.79 | 2.46 / -5.91 | 3.05 / -7.07 | 55.9 |
+| A and B | 2.05 / -5.54 | not run | not run | not run |
+
+In trial A each sample moves to about 0.77 of its value, as the larger K_PRE predicts, but the
+loop gain rises with it and the damping misses 45 deg. Trial B changes no instance, so it draws
+the same values as before. Trial A first ran with its two new devices in the middle of the netlist, so that every
+later device drew another value: 4.17 mV (worst 10.41 mV) on the same circuit, against
+2.85 mV with the new devices last. A 20-sample standard deviation moves that much with the
+draw, so a redrawn cell, whose instances come in another order, must be judged on more
+samples. Trial B fails the VDTC's headroom: its bench on the same change (`signoff sim` of the
+vdtc bench at ss_cold, no mismatch, inputs at 0.516 and 0.696 V) reads a tail VSD of 0.099 V
+and a first crossing of 29.1 ns at VREF 1.0 V, and at VREF 1.3 V a tail VSD of 0.015 V and no
+pulse at all, against 0.15 V and 25 ns.
+
 
 ## The model's block parameters (model bench)
 

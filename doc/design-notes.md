@@ -93,6 +93,24 @@ Each entry is a failure met while designing, with its cause and the fix.
   output then settles to 1 % in 291 ns, a pole near 2.5 MHz (doc/blocks.md).
   Open; the function row holds there (0.20 mV), and the model's phase margin
   must be checked at that point.
+- **The error at VREF 1.0 V spread with a standard deviation of 3.71 mV (ss_cold, 0.1 mA, 20
+  samples, whole extraction), against the 2.5 mV budget.** Cause: not this stage, whose own
+  offset is 1.13-1.24 mV at VOUT at every corner and both VREF ends, but the VDTC's input pair
+  (pfet_01v8_lvt, 150 um2 a side, 10.9 mV um: 1.26 mV at its input; 1.20-1.32 mV measured),
+  which this stage's K_PRE of 0.53-0.60 at VREF 1.0 V turns into 2.0-2.3 mV at VOUT, and the
+  pump: the core with bias and pump as load reads 2.64-3.02 mV, and the other 2.40 mV at
+  ss_cold comes from the pump's up and down currents, each spread 17 %, whose difference acts
+  over the 1.4-3.4 ns overlap (doc/blocks.md, runs of 2026-12-22). Sizing cannot raise K_PRE
+  there: follower and diode both sit in weak inversion (gm/I 36/V and 23/V at ss_cold), and
+  follower W 40-160 um with diode L 8-16 um gives 0.55-0.58 (operating-point sweep). Open. On
+  copies of the whole extraction, the same seeds: a cross-coupled pair beside each diode
+  (K_PRE 0.55 to 0.70 at ss_cold) cut each sample to about 0.77 of its value (3.71 to
+  2.85 mV), but the loop gain rose with K_PRE and the damping at ss_cold, VREF 1.0 V, 0.1 mA
+  fell from 50.3 to 35.3 deg; the VDTC pair as pfet_01v8 (5.9 mV um) gave 2.76, 2.46 and
+  3.05 mV at ss_cold 0.1 mA, tt 0.1 mA and ss_hot 20 mA, with 55.9 deg of damping, but its
+  tail VSD at ss_cold is 0.099 V at VREF 1.0 V and 0.015 V at 1.3 V, where the VDTC gives no
+  pulse. Next: the pump's up/down spread (its 0.49 um2 current sources and the bias legs that
+  feed them), and a cross-coupled load with the loop gain taken back elsewhere.
 - **The output resistance first read 4.6 kohm instead of 11 kohm.** Cause: the
   follower's Cgs carries a VOUT step straight to VINN. Fix: measure with a
   current step through a 10 Mohm probe, which is switched out for the DC sweep.
