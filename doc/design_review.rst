@@ -227,3 +227,15 @@ Runs named in the table:
      - top-cell LVS; row output_strap of ``signoff/top.toml``; load regulation on the whole
        extraction
      - LVS match; the strap drops 0.27 mV at 20 mA (ss_hot) and the load regulation there reads 0.23 mV (leaf runs, top.toml).
+   * - LR8 the two circuit faults no longer reach the drawn regulator
+     - Every row simulates the whole extraction, so the patches of the pass cell's and the top
+       cell's schematics changed nothing that runs; a slip in the pass cell or the top wiring
+       would pass CI.
+     - a planted fault that cannot fail
+     - Each slip is drawn where a designer would make it, and entered in the schematic alike:
+       Cc as one MIM unit in the pass cell's script (``small_cc``), and the VDTC placed 5 um
+       above the preprocessing stage with the two input straps crossed in the channel in the
+       top cell's script (``swapped_vdtc_inputs``). Each ``[[fault]]`` names ``build = "make
+       layout extract"`` and aims at a typical-only row.
+     - the faults check of ``signoff/revdtc.toml``
+     - small_cc: pm_light_tt 22.2 deg against 45; swapped_vdtc_inputs: function_tt 1200 mV against 10, the patched top still matching its patched schematic in LVS (spot runs on patched copies, 2026-12-22); both caught in the final run.

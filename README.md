@@ -21,6 +21,16 @@ its clock generator and undershoot compensator.
                              CLK 10 MHz
 ```
 
+## First commands
+
+`make sim` runs the main job at typical: a cold start at 1 mA on the whole regulator's
+extraction, printing `err_mv`, the output error |VOUT - VREF| at the end, at VREF 1.2 V and at
+both ends of the VREF range. On a fresh clone it first draws the layout and extracts it (about
+20 s), then simulates for about 2 minutes; later runs reuse the extraction until a layout
+script or a schematic changes. `make test` is what CI runs (`.ci/run`): the tests of the
+measurements and of the model, the model bench, the layout, its extraction and the whole
+sign-off. Its last lines give each configuration's verdict; only `SIGNOFF PASS` is signed off.
+
 ## Results
 
 The whole regulator is drawn (`make layout`: five leaf cells and the top cell `revdtc`, with

@@ -57,7 +57,15 @@ were read from the one built on 2026-12-22 from the layout scripts of this commi
 The LEF gives no direction or use for the pins (the Ports table above does). Its obstructions
 cover the rest of the cell on met1 to met4, 0.4 um clear of each pin on its own layer, so a
 parent reaches VIN, VSS and VOUT on met4 from above and the three signals on met3 at the right
-edge.
+edge. On met5 it blocks one rectangle, (147.155, 89.250) to (251.155, 153.445), over the VDTC
+and the preprocessing stage, whose dummy fill reaches met5; the rest of met5 is free for the
+chip's supply grid.
+
+The VDTC and the preprocessing stage carry their own dummy fill: the kit's coarse fill squares
+on every metal that its chip fill would add there, mirrored about each matched pair's axis and
+tied to VSS, so that the chip's fill cannot land unevenly beside the matched devices. The kit's
+finer fill passes can still place squares closer in; a fill exclusion over those cells would
+keep them out, but is not drawn (signoff/pending).
 
 ## Conditions
 

@@ -400,6 +400,33 @@ signoff/top.toml --only drc,lvs,pex` pass. The extracted VDTC has 45 nets before
   first trial of the output strap: Magic replaced rm4 by metal4 and the array
   joined the pin directly. Fix: the marker alone between the two metal4
   pieces.
+- **The two circuit faults no longer reached anything that runs.** Failed: the
+  patches of the pass cell's and the top's schematics (Cc entered small, the
+  VDTC's inputs swapped) no longer applied, and applied they would have changed
+  only schematics, while every row simulates the whole extraction. Fix: each
+  slip is drawn as well as entered: the pass cell's script places one MIM unit
+  where two rows of five belong, and the top cell's script places the VDTC 5 um
+  above the preprocessing stage with the two input straps crossed in the
+  channel. Each fault remakes the copy's layout and extraction before its row
+  runs. On patched copies: pm_light_tt 22.2 deg against 45 (model bench, tt),
+  function_tt 1200 mV against 10 (function bench, tt), and the patched top
+  still matches its patched schematic in LVS (spot runs, 2026-12-22).
+
+### Dummy fill over the preprocessing stage
+
+Metal3 to metal5 carry no wiring over the stage, so the script fills them with
+the kit's coarse squares (2 um at 2.8 um on metal3 and metal4, 5 um on metal5
+over every third), columns mirrored about the axis with one on it, 1.5 um inside
+the cell's edge, tied to VSS through a metal3 spine and a via onto the shield
+between the VINP and VINN pins. Metal1 and metal2 have no place 3 um from wiring.
+
+- **Fill over the crossovers loaded VINP and VINN unequally.** Failed: with
+  every row drawn, VINP read 25.7 fF and VINN 25.3 fF (1.7 %), against 18.9 fF
+  each before. Cause: in each crossover one net runs in metal2 and its twin in
+  metal1, and a metal3 square sits nearer the metal2 one. Fix: no row over
+  either crossover; VINP 20.83 fF and VINN 20.81 fF (extracted revdtc_pre,
+  2026-12-22). DRC and LVS of the core and the top cell pass (`signoff run
+  --only drc,lvs`).
 
 ## Bias and charge pump
 
