@@ -239,3 +239,19 @@ Runs named in the table:
        layout extract"`` and aims at a typical-only row.
      - the faults check of ``signoff/revdtc.toml``
      - small_cc: pm_light_tt 22.2 deg against 45; swapped_vdtc_inputs: function_tt 1200 mV against 10, the patched top still matching its patched schematic in LVS (spot runs on patched copies, 2026-12-22); both caught in the final run.
+   * - LR9 the error spreads wider at VREF 1.0 V than the architecture's 2.5 mV
+     - On the whole extraction, 20 samples each at VREF 1.0 V: a standard deviation of 3.6 mV
+       at 0.1 mA, ss_cold, 2.9 mV at tt, 3.9 mV at 20 mA, ss_hot, where one sample read
+       -10.3 mV (error_heavy).
+     - breaks the error row at the ends of the load range
+     - Traced stage by stage: the preprocessing stage gives 1.2 mV at every corner, the VDTC's
+       input pair 1.2-1.3 mV at its input, 2.0-2.3 mV at VOUT through K_PRE 0.53-0.60, and the
+       pump's up and down currents, each spread 17 %, act over the overlap. The overlap delay
+       is shortened (2.3-2.5 ns at ss, was 3.2-3.6 ns). Tried and dropped: a cross-coupled
+       load that raises K_PRE to 0.70 (loop damping 35 deg) and a standard-Vt VDTC pair (no
+       headroom at ss_cold). The 2.5 mV budget is not reached; the pump's current sources and
+       the VDTC pair's area are the next levers (signoff/pending, budgets).
+     - ``make error-sweep`` (VREF 1.0 V, 0.1, 1 and 20 mA, every corner, 20 samples a point);
+       rows error_light and error_heavy at ss_hot, where the sweep finds the error largest;
+       the 100-sample record of ``make mc`` at VREF 1.0 V, 1 mA, ss_cold
+     - Standard deviation 2.69-3.17 mV (was up to 4.23), worst 8.54 mV over the 300 samples (was 10.65; error sweep, blocks.md); 100 samples at ss_cold: 3.52 mV, worst -10.84 mV, one over 10 mV (was 4.83 mV and five); error_light and error_heavy: see the final run.

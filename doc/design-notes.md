@@ -4,6 +4,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Simulation
 
+- **A sample's deck rerun by hand drew other mismatch values** (VOUT 2 mV from
+  VREF where signoff's run of the same deck read 16.9 mV). Cause: signoff runs
+  ngspice in its compatibility mode `hsa`, which reads the kit's mismatch
+  parameters otherwise. Fix: rerun a sample with `set ngbehavior=hsa` in a
+  .spiceinit of the run's HOME; it then starts from signoff's gate voltage
+  (0.670806 V) and settles 16.8 mV above VREF, as signoff's run did.
+
 - **The closed loop settled 14 mV low at tt with trapezoidal integration.**
   Cause: trapezoidal integration rings on every logic edge of the VDTC (visible
   on UP and DNB as a 2.5 GHz oscillation after each edge), and the ringing drives
@@ -133,6 +140,24 @@ Each entry is a failure met while designing, with its cause and the fix.
   output level.
 
 ## VDTC
+
+- **The pump's up/down spread, acting over the overlap, set the error's tail at
+  VREF 1.0 V.** Failed: the error bench with 100 samples at ss_cold, VREF
+  1.0 V, 1 mA (the record of `make mc`) gave a standard deviation of 4.83 mV and
+  +16.87 mV at sample 42, five samples over 10 mV; the sweep of `make
+  error-sweep` found 4.2 mV and 10.0-10.65 mV at worst at ss_hot at every load
+  (whole extraction with both cells' fill, 2026-12-22). Cause: in sample 42 the
+  DNB pulse ran 7.6 ns against UP's 3.7 ns in every cycle while VG stood still,
+  so the pump's source gave about half the sink's current, and the loop rested
+  where the pulse-width difference made up for it; the overlap, 3.2-3.6 ns at
+  the slow corners as drawn, multiplies every such spread. Fix: the overlap
+  delay's weak nfet at L 2 instead of 4. The overlap at zero error is then
+  2.26-2.53 ns at ss, 1.56 ns at tt and 1.03-1.25 ns at ff, and +-0.5 mV still
+  give pulse-width differences of the right sign at every corner (core bench,
+  core.toml). At ss_hot, VREF 1.0 V, the same 20 seeds: 4.22 to 2.97 mV at
+  0.1 mA, 4.23 to 3.01 mV at 20 mA, worst 10.20 to 8.21 and 10.65 to 8.35 mV.
+  The spread of the pump's currents themselves (17 % each way, doc/blocks.md)
+  is still to be cut.
 
 - **Resetting the timing nodes behind a series evaluate switch cut K_VDTC to
   0.08 ns/mV.** Cause: the mirror output went into triode during reset, and at
