@@ -107,7 +107,7 @@ list the stretch rows that stay unmet and the budgets of the plan that are misse
 | command | what it does |
 |---|---|
 | `make sim` | the function bench at typical: cold start at 1 mA, prints `err_mv`; like every target that simulates, it first builds the cells' GDS and merged extraction where they are missing or older than their layout scripts, schematics, `signoff/top.toml` or `tools/merge_fingers.tcl`, and reuses them otherwise |
-| `make test` | the measurement, merge, plot and model-bench tests, the model's own tests (`make test-model`), the chip team's model bench (`make model`), `make layout`, `make extract`, then `signoff run` on each configuration in `signoff/` (core.toml first, then loop.toml and revdtc.toml at the same time), then `signoff/pending` |
+| `make test` | the measurement, merge, plot and model-bench tests, the model's own tests (`make test-model`), the chip team's model bench (`make model`), `make layout`, `make extract`, then `signoff run` on each configuration in `signoff/` in three batches, each batch at the same time (core.toml; pass, cp, bias and top; loop, loadrange and revdtc), then `signoff/pending` |
 | `make test-model` | the real-number model's own tests in Icarus: the loop against the closed form of the published design's Section IV, each of K_PRE, K_VDTC, I_CP, fs and Cc doubled in turn, the pass table, the pulse charge, the parameter reader |
 | `make model` | the model alone for the chip team (`model/tb_chip.sv` on `model/params/tt.txt`): start-up, both load steps and a VREF change, each figure beside its limit; fails on a miss or an unknown output |
 | `make model-params` | reruns the model bench's block decks at tt (on the extraction, built where needed) and writes `model/params/tt.txt` |
@@ -170,8 +170,8 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top `revdtc` |
 | `model/` | the real-number SystemVerilog model `revdtc.sv`, its benches (`tb_pm.sv`, `tb_step.sv`, `tb_chip.sv`), their measurements (`revdtc_meas.sv`), and `params/tt.txt`, the typical parameter file that the model bench generated |
 | `benches/` | plain ngspice decks, one a bench; `measure.tcl` and `post.tcl`, the measurements every bench uses; `model.tcl`, the model bench, with its block decks in `benches/model/` |
-| `layout/` | one Magic Tcl script a drawn cell: `revdtc_pre.tcl`, `revdtc_vdtc.tcl` |
-| `signoff/` | `revdtc.toml`, the locked `revdtc.limits.toml` copy, `core.toml` (the drawn core), `loop.toml` (loop damping), `pending` |
+| `layout/` | one Magic Tcl script a drawn cell: the five leaves (`revdtc_bias.tcl`, `revdtc_pre.tcl`, `revdtc_vdtc.tcl`, `revdtc_cp.tcl`, `revdtc_pass.tcl`) and the top `revdtc.tcl` |
+| `signoff/` | `revdtc.toml` with the locked `revdtc.limits.toml` copy (every row of the specification), `core.toml`, `pass.toml`, `cp.toml` and `bias.toml` (each drawn leaf alone), `top.toml` (the whole macro's DRC, LVS, LEF and output strap), `loop.toml` (loop damping), `loadrange.toml` (the error at the ends of the load range), `pending` |
 | `tests/` | tests of the measurements and of the finger merge, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `design_review.rst` (review findings and their tests), `blocks.md` (block figures), `design-notes.md`, plots and layout pictures |
 | `tools/` | the Tcl behind the make targets (`merge_fingers.tcl` and `datasheet_plots.tcl` among them), `crossings.toml`, and `layout_png.py` |
