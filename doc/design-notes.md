@@ -143,21 +143,25 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **The pump's up/down spread, acting over the overlap, set the error's tail at
   VREF 1.0 V.** Failed: the error bench with 100 samples at ss_cold, VREF
-  1.0 V, 1 mA (the record of `make mc`) gave a standard deviation of 4.83 mV and
-  +16.87 mV at sample 42, five samples over 10 mV; the sweep of `make
-  error-sweep` found 4.2 mV and 10.0-10.65 mV at worst at ss_hot at every load
-  (whole extraction with both cells' fill, 2026-12-22). Cause: in sample 42 the
-  DNB pulse ran 7.6 ns against UP's 3.7 ns in every cycle while VG stood still,
-  so the pump's source gave about half the sink's current, and the loop rested
-  where the pulse-width difference made up for it; the overlap, 3.2-3.6 ns at
-  the slow corners as drawn, multiplies every such spread. Fix: the overlap
-  delay's weak nfet at L 2 instead of 4. The overlap at zero error is then
-  2.26-2.53 ns at ss, 1.56 ns at tt and 1.03-1.25 ns at ff, and +-0.5 mV still
-  give pulse-width differences of the right sign at every corner (core bench,
-  core.toml). At ss_hot, VREF 1.0 V, the same 20 seeds: 4.22 to 2.97 mV at
-  0.1 mA, 4.23 to 3.01 mV at 20 mA, worst 10.20 to 8.21 and 10.65 to 8.35 mV.
-  The spread of the pump's currents themselves (17 % each way, doc/blocks.md)
-  is still to be cut.
+  1.0 V, 1 mA (the second record of `make mc`) gave a standard deviation of
+  4.83 mV and +16.87 mV at sample 42, five samples over 10 mV; the sweep of
+  `make error-sweep` found 4.2 mV and 10.0-10.65 mV at worst at ss_hot at every
+  load (whole extraction with both cells' fill, 2026-12-22). Cause: in sample 42
+  the DNB pulse ran 7.6 ns against UP's 3.7 ns in every cycle while VG stood
+  still, so the pump's source gave about half the sink's current, and the loop
+  rested where the pulse-width difference made up for it; the overlap, 3.2-3.6 ns
+  at the slow corners as drawn, multiplies every such spread. Fix: the overlap
+  delay's weak nfet at L 3 instead of 4. L 2 went further (overlap at zero error
+  2.26-2.53 ns at ss, 1.03-1.25 ns at ff, +-0.5 mV still of the right sign at
+  every corner; at ss_hot, VREF 1.0 V, 2.97 and 3.01 mV at 0.1 and 20 mA, worst
+  8.21 and 8.35 mV) but failed the loop's damping bound at ss_cold, VREF 1.3 V,
+  0.1 mA: 41.7 deg in the CI run of commit 7d08767, where the two runs' pump limit
+  cycles left a floor of 0.52 mV against a ring of 0.47 mV. The same point read
+  42.3 deg at L 4 with the fill and 64.8 deg at L 3; at L 3 every point of
+  loop.toml reads at least 57.3 deg and the error at ss_hot, VREF 1.0 V, 3.80 and
+  3.84 mV, worst 8.50 and 8.93 mV (spot runs on copies, 2026-12-22). The spread of
+  the pump's currents themselves (17 % each way, doc/blocks.md) is still to be
+  cut; it is the lever that does not touch the loop.
 
 - **Resetting the timing nodes behind a series evaluate switch cut K_VDTC to
   0.08 ns/mV.** Cause: the mirror output went into triode during reset, and at
