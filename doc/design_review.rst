@@ -27,6 +27,10 @@ Runs named in the table:
 - **leaf runs**: ``signoff run`` of ``signoff/core.toml``, ``pass.toml``, ``cp.toml`` and
   ``bias.toml`` on the redrawn leaves, 2026-12-22 (06:08-07:40 UTC), and ``signoff run
   signoff/top.toml`` on the whole regulator (07:43 UTC, commit 41b6658).
+- **final run**: ``.ci/run`` on a clean clone of commit 0cc9197, 2026-12-22 (18:29 UTC, 1730 s),
+  SIGNOFF PASS on all eight configurations, every row on the whole extraction.
+- **error sweep**: the command of ``make error-sweep``, 2026-12-22 (commits 9814a17, 10dfbcb and
+  cc974e0 for the overlap delay at L 4, 2 and 3), in doc/blocks.md.
 - **spot runs**: ``signoff sim`` of one bench at one corner on the whole extraction,
   2026-12-22 (07:45-08:10 UTC, the same commit); the bench and corner are named with each
   figure.
@@ -238,7 +242,7 @@ Runs named in the table:
        top cell's script (``swapped_vdtc_inputs``). Each ``[[fault]]`` names ``build = "make
        layout extract"`` and aims at a typical-only row.
      - the faults check of ``signoff/revdtc.toml``
-     - small_cc: pm_light_tt 22.2 deg against 45; swapped_vdtc_inputs: function_tt 1200 mV against 10, the patched top still matching its patched schematic in LVS (spot runs on patched copies, 2026-12-22); both caught in the final run.
+     - small_cc: pm_light_tt 22.2 deg against 45; swapped_vdtc_inputs: function_tt 1200 mV against 10, the patched top still matching its patched schematic in LVS (spot runs on patched copies, 2026-12-22); both caught in the final run (the faults check of revdtc.toml).
    * - LR9 the error spreads wider at VREF 1.0 V than the architecture's 2.5 mV
      - On the whole extraction, 20 samples each at VREF 1.0 V: a standard deviation of 3.6 mV
        at 0.1 mA, ss_cold, 2.9 mV at tt, 3.9 mV at 20 mA, ss_hot, where one sample read
@@ -246,12 +250,12 @@ Runs named in the table:
      - breaks the error row at the ends of the load range
      - Traced stage by stage: the preprocessing stage gives 1.2 mV at every corner, the VDTC's
        input pair 1.2-1.3 mV at its input, 2.0-2.3 mV at VOUT through K_PRE 0.53-0.60, and the
-       pump's up and down currents, each spread 17 %, act over the overlap. The overlap delay
-       is shortened (2.3-2.5 ns at ss, was 3.2-3.6 ns). Tried and dropped: a cross-coupled
-       load that raises K_PRE to 0.70 (loop damping 35 deg) and a standard-Vt VDTC pair (no
-       headroom at ss_cold). The 2.5 mV budget is not reached; the pump's current sources and
+       pump's up and down currents, each spread 17 %, act over the overlap. The overlap delay's
+       weak nfet is shortened from L 4 to L 3 (L 2 failed the loop's damping bound at ss_cold,
+       VREF 1.3 V). Tried and dropped: a cross-coupled load that raises K_PRE to 0.70 (loop
+       damping 35 deg) and a standard-Vt VDTC pair (no headroom at ss_cold). The 2.5 mV budget is not reached; the pump's current sources and
        the VDTC pair's area are the next levers (signoff/pending, budgets).
      - ``make error-sweep`` (VREF 1.0 V, 0.1, 1 and 20 mA, every corner, 20 samples a point);
        rows error_light and error_heavy at ss_hot, where the sweep finds the error largest;
        the 100-sample record of ``make mc`` at VREF 1.0 V, 1 mA, ss_cold
-     - Standard deviation 2.69-3.17 mV (was up to 4.23), worst 8.54 mV over the 300 samples (was 10.65; error sweep, blocks.md); 100 samples at ss_cold: 3.52 mV, worst -10.84 mV, one over 10 mV (was 4.83 mV and five); error_light and error_heavy: see the final run.
+     - Standard deviation 3.09-4.01 mV at VREF 1.0 V over the 300 samples of the sweep, worst 8.93 mV (ss_hot, 20 mA), against up to 4.23 mV and 10.65 mV at L 4 (error sweep, blocks.md); 100 samples at ss_cold, 1 mA: 4.15 mV, worst +10.83 mV, two over 10 mV (was 4.83 mV and five); error_light 8.50 mV and error_heavy 8.93 mV at ss_hot (final run): met, the 2.5 mV budget missed.

@@ -34,73 +34,61 @@ sign-off. Its last lines give each configuration's verdict; only `SIGNOFF PASS` 
 ## Results
 
 The whole regulator is drawn (`make layout`: five leaf cells and the top cell `revdtc`, with
-its GDS and LEF in build/layout) and every row runs on the extraction of the whole macro, the
-top cell's routing, the output strap and the sense tap included. On that extraction, single
-benches at single corners of 2026-12-22 (spot runs, doc/design_review.rst) read: undershoot
-249.6 mV and overshoot 241.8 mV at ff_hot, settling within 0.5 mV; the 0.1 mA error 6.74 mV at
-worst over 20 samples at ff_hot (13.2 mV before the pump was redrawn); start-up 1.24 mV at
-ss_cold; ground current 30.3 uA at tt; loop damping at least 58.5 deg at ff_hot; the model's
-margins 74.4 and 87.3 deg at tt. The table below is the last full run, on the extracted core
-with the other blocks as schematics.
+its GDS and LEF in build/layout), and every row runs on the extraction of the whole macro
+(Magic, capacitance only, each device's parallel fingers merged into one instance by `make
+extract`), the top cell's routing, the output strap and the sense tap included. The table is
+the **final run**: `.ci/run` on a clean clone of commit 0cc9197, with a read-only copy of the
+shared folder beside it and an empty HOME, started 18:29 UTC on 2026-12-22. It runs `make
+test`, which ended SIGNOFF PASS on all eight configurations in 1730 s (28.8 minutes) on
+8 cores, 1663 s of it the sign-off; in its first four minutes a 2-core mismatch run of `make
+mc`'s command finished beside it. The model's figures come from the real-number
+model, its parameters from block decks run on the same extraction at the same corner. The worst
+figure over the five corners is given with the place where it falls; the step rows are the worst
+over eight clock phases (0 to 87.5 ns after a clock rise).
 
-Every row is judged by `signoff run` in `make test`, the command that CI runs. The run named
-**full run** below is `.ci/run` on a clean clone of 2026-12-22, started at 03:13 UTC on commit
-bd916bd, which runs `make test` (SIGNOFF PASS on all three configurations). The model's figures
-come from the real-number model, its parameters from block decks run on the same netlists at the
-same corner. Its transistor rows simulate the preprocessing stage and the
-VDTC from their extracted layouts (Magic, capacitance only, with the parallel fingers of each
-device merged into one instance by `make extract`), and the bias, charge pump and pass cell as
-schematics with estimated wire loads; "extracted core" below means that mix. The worst figure
-over the five corners is given with the place where it falls. The **schematic error run** is
-`signoff sim signoff/revdtc.toml error --schematic`, the same 20 seeds a corner on the
-schematics alone, of 2026-12-21.
+| row | limit | worst figure | where | from |
+|---|---|---|---|---|
+| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.67 mV | tt | whole extraction |
+| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.03 mV | ff_hot, VREF 1.3 V | whole extraction |
+| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 7.39 mV | ss_hot, sample 14 | whole extraction |
+| load_reg: 0.1 to 20 mA | <= 12 mV | 0.74 mV | ff_hot | whole extraction |
+| undershoot: 1 to 10 mA in 100 ns | <= 300 mV | 249.5 mV | ss_hot, phase 0 ns | whole extraction |
+| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 244.5 mV | ss_hot, phase 75 ns | whole extraction |
+| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.49 mV | ff_hot, phase 0 ns | whole extraction |
+| settle_down | <= 12 mV | 0.36 mV | tt, phase 75 ns | whole extraction |
+| iq: ground current at 0.1 mA, bias included | <= 40 uA | 31.3 uA | tt | whole extraction |
+| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 1.15 mV | ff_hot | whole extraction |
+| pm_light: phase margin at 0.1 mA | >= 45 deg | 69.0 deg | ss_cold | model |
+| pm_heavy: phase margin at 20 mA | >= 45 deg | 84.2 deg | ss_cold | model |
+| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208.7 mV | tt, phase 0 ns | whole extraction |
+| model_agreement_pct: the model's typical undershoot (204.2 mV) against the transistors' | <= 20 % | 2.1 % | tt | model and whole extraction |
+| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 11.2 dB, unmet | ff_hot | whole extraction |
+| undershoot_stretch | <= 200 mV | 249.5 mV, unmet | ss_hot, phase 0 ns | whole extraction |
 
-| row | limit | worst figure | where | from | run |
-|---|---|---|---|---|---|
-| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.12 mV | tt | extracted core | full run |
-| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.02 mV | ff_hot, VREF 1.0 V | extracted core | full run |
-| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 6.81 mV | tt, sample 7 | extracted core | full run |
-| error, the same seeds | <= 10 mV | 6.79 mV | ss_cold, sample 11 | schematic | schematic error run |
-| load_reg: 0.1 to 20 mA | <= 12 mV | 1.96 mV | ff_hot | extracted core | full run |
-| undershoot: 1 to 10 mA in 100 ns | <= 300 mV | 249 mV | ff_hot, phase 0 ns | extracted core | full run |
-| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 244 mV | ss_hot, phase 62.5 ns | extracted core | full run |
-| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.65 mV | ff_hot, phase 62.5 ns | extracted core | full run |
-| settle_down | <= 12 mV | 0.32 mV | tt, phase 50 ns | extracted core | full run |
-| iq: ground current at 0.1 mA, bias included | <= 40 uA | 27.7 uA | tt | extracted core | full run |
-| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 0.55 mV | ff_hot | extracted core | full run |
-| pm_light: phase margin at 0.1 mA | >= 45 deg | 72.6 deg | ss_cold | model | full run |
-| pm_heavy: phase margin at 20 mA | >= 45 deg | 85.6 deg | ss_cold | model | full run |
-| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208 mV | tt, phase 0 ns | extracted core | full run |
-| model_agreement_pct: the model's typical undershoot (203 mV) against the transistors' | <= 20 % | 2.3 % | tt, phase 0 ns | model and extracted core | full run |
-| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 9.4 dB, unmet | ss_hot | extracted core | full run |
-| undershoot_stretch | <= 200 mV | 249 mV, unmet | ff_hot, phase 0 ns | extracted core | full run |
+The project's own configurations, in the same run:
 
-The step rows are the worst over eight clock phases (0 to 87.5 ns after a clock rise); the
-phase is given with the corner. The project's own configurations add two things. The core
-alone (`signoff/core.toml`) is DRC clean in the kit's KLayout deck and in Magic's full rules,
-matches its schematic in LVS, and holds its input-referred offset within 0.28 mV (ss_cold;
-0.18 mV on the schematic) against 3 mV at every corner (SIGNOFF PASS, full run). The loop's
-damping on transistors (`signoff/loop.toml`), read from the ringing after a 10 % load step at
-VREF 1.0 and 1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least 48 deg of
-equivalent phase margin (ff_hot, 0.1 mA, VREF 1.3 V) against 45 deg, and at least 52 deg at
-ss_cold, VREF 1.0 V, 0.1 mA (SIGNOFF PASS, full run; the same point read 58 deg on the
-unmerged extraction the same day, as its ring of 0.1-0.3 mV is the size of the light-load
-creep: doc/blocks.md).
+| configuration | what it holds | worst figure | where |
+|---|---|---|---|
+| core.toml | the drawn preprocessing stage and VDTC: input-referred offset <= 3 mV | 0.40 mV | ss_hot |
+| pass.toml | the drawn pass cell's drain current at VG 0.15 V, 1.62 V in, VOUT 1.3 V: >= 20 mA | 43.5 mA | ss_cold |
+| cp.toml | the drawn pump's net charge a cycle, mid-range and 0.2 V from either rail: <= 2 fC | 1.70 fC | ff_cold |
+| bias.toml | the drawn bias block's start-up after a 2 us ramp <= 4 us; its lines within 10 % | 3.36 us; 8.6 % | ss_cold |
+| top.toml | the output strap's drop at 20 mA <= 1 mV; the macro's DRC, LVS and LEF | 0.27 mV | ss_hot |
+| loop.toml | loop damping, equivalent phase margin at least, 0.1 and 20 mA, VREF 1.0 and 1.3 V: >= 45 deg | 57.3 deg (0.1 mA), 70.1 deg (20 mA) | ss_hot, VREF 1.0 V; ss_cold, VREF 1.0 V |
+| loadrange.toml | error_light and error_heavy, \|VOUT - VREF\| at 0.1 and 20 mA, VREF 1.0 and 1.3 V, 20 samples: <= 10 mV | 8.50 mV (0.1 mA), 8.93 mV (20 mA) | ss_hot, VREF 1.0 V, sample 14 |
 
-On the error row the schematic and the extracted core spread alike (a standard deviation of
-2.1-2.5 mV on the schematic and 2.2-2.6 mV on the extracted core at every corner); their worst
-samples differ because the two netlists hold other device instances, which draw other values
-from the same seeds (doc/blocks.md). The
-200-sample mismatch record of `make mc` and every block's figures, at the corners and at the
-crossings of the ranges, are in `doc/blocks.md`.
+Each drawn cell and the whole macro are DRC clean in the kit's KLayout deck and in Magic's full
+rules and match their schematics in LVS. The three planted faults are caught: the VDTC's inputs
+crossed in the top cell's drawing fail function_tt, one MIM unit drawn for Cc's ten fails
+pm_light_tt, and a via shorting VINP to VINN in the preprocessing stage fails its LVS.
 
-The waveforms of the typical function and step benches, on the extracted core, are in
-`doc/function_tt.png` and `doc/step_tt.png` (`make plots`, 2026-12-22); the drawn cells are in `doc/revdtc_pre.png` and
-`doc/revdtc_vdtc.png` (`make layout-png`). The datasheet, `doc/datasheet.md`, holds the
-model's phase margins at every corner and set point beside the transistors' damping, the main
-curves, the changes from the published design and what the project's benches show outside the
-conditions. `signoff/pending`, which `make test` prints, holds no open row today; its comments
-list the stretch rows that stay unmet and the budgets of the plan that are missed.
+The error spread at VREF 1.0 V, over the load range and every corner, and the 100-sample records
+of `make mc` are in doc/blocks.md, with every block's figures at the corners and at the crossings
+of the ranges. The datasheet, doc/datasheet.md, holds the main curves, the macro's drawing and
+pins, the changes from the published design and what the benches show outside the conditions.
+`signoff/pending`, which `make test` prints, holds one open row, the fill exclusion that a tool
+keeps out; its comments list the stretch rows that stay unmet and the budgets of the plan that
+are missed.
 
 ## Commands
 
@@ -121,10 +109,8 @@ list the stretch rows that stay unmet and the budgets of the plan that are misse
 | `make mc` | the error bench at 1 mA, outside CI, on the extraction (built where needed): 200 mismatch samples at tt and ff_cold into `build/mc/`, then 100 at VREF 1.0 V and ss_cold into `build/mc_vref1.0/`, each summarised in its `mc.md` (`MC_SAMPLES`, `MC_LOW_SAMPLES` and `MC_JOBS` change the counts and cores) |
 | `make error-sweep` | the error bench at VREF 1.0 V, 0.1, 1 and 20 mA, 20 mismatch samples a point at every corner, outside CI, on the extraction (built where needed), summarised in `build/sweep/mc.md` |
 
-`make test` is the test command that CI runs (`.ci/run`). The full run took 26 minutes on 8 cores
-(1572 s in all, 1466 s of it the sign-off, as `make test` prints it). `.ci/run` on the next
-commit, 6efa6e9 (2026-12-22, 03:42 UTC; docs and the test files' shared checks), gave the same
-figures and SIGNOFF PASS on all three configurations in 1644 s.
+`make test` is the test command that CI runs (`.ci/run`). The final run took 1730 s on 8 cores,
+1663 s of it the sign-off, as `make test` prints it.
 
 ## Ports
 
@@ -180,6 +166,12 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 
 Dated 2026-12-22.
 
+- The error spreads with a standard deviation of 3.1-4.0 mV at VREF 1.0 V (every corner and
+  load, 20 samples a point) against the architecture's 2.5 mV; the worst of those 300 samples
+  is 8.93 mV, and at ss_cold, 1 mA, two of 100 samples miss 10 mV (+10.83 mV at worst; `make
+  error-sweep` and `make mc`, doc/blocks.md). The VDTC's input pair, multiplied at VOUT by
+  K_PRE's 0.53-0.60 at that VREF, and the charge pump's up and down currents, each spread 17 %
+  and acting over the overlap, are the sources; cutting the pump's spread is the next step.
 - When VIN sags into dropout (1.2 V at 10 mA) and returns, VOUT overshoots by 434 mV at tt
   (300 mV at ss_hot) and is back within 12 mV 1.7-2.1 us after VIN: while VIN is low the loop
   drives VG down to VSS (vinsag bench, outside the conditions; doc/datasheet.md).
@@ -187,40 +179,37 @@ Dated 2026-12-22.
   enables its core (below 0.5 uA no pulse), a start-up from a VIN ramp is outside it, and its
   pump loses current only in the last 50 mV to either rail, where the block keeps 77-94 % of
   its current 150 mV from them.
-- The VDTC's matched parts have neither a fill exclusion nor symmetric dummy fill yet
-  (signoff/pending): Magic's fill-block layers read back as obstruction in the extraction.
+- The VDTC and the preprocessing stage draw their own dummy fill, tied to VSS; a fill exclusion
+  over them, which would keep the kit's finer fill passes out too, is not drawn, since Magic's
+  fill-block layer read back as obstruction in the extraction (signoff/pending, a 'tool:' row).
+  The fill adds about 9 fF to each timing node, and the first UP edge comes 30.0 ns after
+  the clock edge at ss_cold (core bench, final run) against the plan's 25 ns budget.
 - The macro is 270.65 x 177.2 um, with about 80 x 100 um empty at its lower left, since the
   bias block (176.6 x 60.5 um) spans the column beside the pass cell.
-- The sign-off on the whole extraction took 3735 s (62 minutes) on 8 cores in the CI run of
-  2026-12-22 (commit 72f13c8), against the 30 minute aim: 171 transistors against about 110
-  before, two runs for each loop-damping point and the load-range rows.
-- Both circuit faults (swapped_vdtc_inputs, small_cc) patch schematics, which the whole
-  extraction no longer simulates; they must be redrawn into the layout scripts (signoff/pending).
-- The error at 20 mA, ss_hot, VREF 1.0 V reads 10.31 mV at one of 20 samples (row error_heavy of
-  signoff/loadrange.toml, the same CI run); at 0.1 mA, ff_hot, it reads at most 6.74 mV.
+- The loop's light-load damping is a lower bound set by the floor that the two runs' pump limit
+  cycles leave: at ss_cold, VREF 1.3 V, 0.1 mA it read 41.7 deg with the overlap delay at L 2
+  and 64.8 deg at L 3 (design-notes.md), so a small change of the VDTC can move it across 45 deg.
 - The VIN pin rail lies over the pass cell's own VIN strip, so VIN has no strap of its own; the
   cell's inner VIN metal is not extracted (capacitance only), about 1 mV at 20 mA by estimate out
   of the 0.32 V of headroom at 1.62 V and VREF 1.3 V.
-- Supply rejection at 100 kHz is 9.4-14.6 dB against the 20 dB stretch row. With VG tied to
-  VOUT by Cc, the output follows VIN until the loop acts, so rejection is about \|1 + T\| at
-  100 kHz; a feed-forward from VIN to VG is the planned remedy.
-- The undershoot over eight clock phases reaches 249 mV at ff_hot and ss_hot against the
-  200 mV stretch row (the binding 300 mV holds).
-- The VDTC draws 18.0-22.5 uA on the extracted core (13.0-16.0 uA on its schematic) against
-  its 12 uA block budget. The folded mirrors carry the timing-node recharge, and the drawn
-  logic wiring (about 240 fF) adds its own. The ground current is still 27.7 uA against 40 uA.
-- On the extracted core the first UP edge comes 25.7 ns after the clock edge at ss_cold, 0.7 ns
-  past the plan's 25 ns budget; 24.3 ns of the evaluation remain for the pulses.
+- Supply rejection at 100 kHz is 11.2-15.6 dB against the 20 dB stretch row. With VG tied to VOUT by
+  Cc, the output follows VIN until the loop acts, so rejection is about \|1 + T\| at 100 kHz; a
+  feed-forward from VIN to VG is the planned remedy.
+- The undershoot over eight clock phases reaches 249.5 mV at ss_hot against the 200 mV stretch row (the
+  binding 300 mV holds).
+- The VDTC draws 18.0-22.5 uA on its extraction before the fill (13.0-16.0 uA on its schematic,
+  doc/blocks.md) against its 12 uA block budget. The folded mirrors carry the timing-node
+  recharge, and the drawn logic wiring adds its own. The ground current is 31.3 uA against 40 uA
+  (final run).
 - At 0.1 mA and at the hot corners, VOUT creeps by about 1.5 mV over several microseconds and
-  drops back, with or without a load step. At ff_hot, VREF 1.0 V and 0.1 mA it settles about
-  6 mV above VREF with no mismatch (a schematic run); no row covers that point. The pump's net
-  charge with VG near VIN is the first suspect.
+  drops back, with or without a load step. The pump's net charge with VG near VIN is the first
+  suspect.
 - At VREF 1.0 V and ss_cold the preprocessing stage runs at 0.23 uA, and its output pole falls
-  to 2.9 MHz (the model bench's pre deck). The loop's damping there reads at least 52 deg on the
-  extracted core, and the model, which carries the pole, gives 71.5 deg of phase margin at
-  0.1 mA (a trial run of the model bench at ss_cold, 2026-12-22).
+  to 2.9 MHz (the model bench's pre deck). The loop's damping there reads at least 57.4 deg
+  (final run), and the model, which carries the pole, gives 71.5 deg of phase margin at 0.1 mA
+  (a trial run of the model bench at ss_cold, 2026-12-22).
 - At the fast-hot crossing at 1.62 V the VDTC's gain is 0.11 ns/mV against about 0.3 planned.
-- Copies made with m= on a kit device draw about the mismatch of one unit, so the pass cell,
-  the pump units and the VDTC tail (schematic) are simulated with more mismatch than a real
-  array has. The drawn fingers of the extracted core are merged into one device with `m` and
-  `mult`, from which the kit's model draws the mismatch of the whole device.
+- Copies made with m= on a kit device draw about the mismatch of one unit, so schematics with
+  m= copies are simulated with more mismatch than a real array has. The drawn fingers of the
+  extraction are merged into one device with `m` and `mult`, from which the kit's model draws
+  the mismatch of the whole device.

@@ -386,39 +386,47 @@ pulse at all, against 0.15 V and 25 ns.
 
 ### The error at VREF 1.0 V over the load range (make error-sweep)
 
-The command of `make error-sweep` (run with `-j 5`): the error bench on the whole extraction at
-VREF 1.0 V, 0.1, 1 and 20 mA, 20 mismatch samples a point on the project's seeds, every corner, run on 2026-12-22 (17:12-17:30
-UTC) on the drawn cells with their dummy fill and the overlap delay at L 2 (commit 10dfbcb).
-Signed VOUT - VREF in mV; standard deviation with n - 1.
+The command of `make error-sweep` (run with `-j 6`): the error bench on the whole extraction at
+VREF 1.0 V, 0.1, 1 and 20 mA, 20 mismatch samples a point on the project's seeds, every corner,
+run on 2026-12-22 (18:15-18:29 UTC) on the drawn cells with their dummy fill and the overlap
+delay's weak nfet at L 3 (commit cc974e0). Signed VOUT - VREF in mV; standard deviation with
+n - 1.
 
 | corner | load (mA) | mean | standard deviation | worst sample | sample |
 |---|---|---|---|---|---|
-| tt | 0.1 | -1.51 | 2.81 | -6.52 | 3 |
-| tt | 1 | -1.48 | 2.85 | -6.62 | 3 |
-| tt | 20 | -1.62 | 2.81 | -6.68 | 3 |
-| ss_cold | 0.1 | -1.43 | 3.17 | -7.63 | 3 |
-| ss_cold | 1 | -1.44 | 3.15 | -7.25 | 3 |
-| ss_cold | 20 | -1.51 | 3.14 | -7.28 | 3 |
-| ss_hot | 0.1 | -1.86 | 2.97 | -8.21 | 3 |
-| ss_hot | 1 | -2.08 | 2.99 | -8.54 | 3 |
-| ss_hot | 20 | -2.28 | 3.01 | -8.35 | 3 |
-| ff_cold | 0.1 | -1.51 | 2.99 | -6.77 | 1 |
-| ff_cold | 1 | -1.42 | 2.94 | -6.43 | 1 |
-| ff_cold | 20 | -1.54 | 2.89 | -6.64 | 1 |
-| ff_hot | 0.1 | -0.45 | 2.69 | -5.13 | 3 |
-| ff_hot | 1 | -2.06 | 2.76 | -6.78 | 3 |
-| ff_hot | 20 | -2.56 | 2.85 | -7.76 | 3 |
+| tt | 0.1 | -1.35 | 3.28 | -6.89 | 14 |
+| tt | 1 | -1.36 | 3.24 | -6.47 | 14 |
+| tt | 20 | -1.49 | 3.32 | -7.20 | 14 |
+| ss_cold | 0.1 | -1.57 | 3.95 | -8.02 | 14 |
+| ss_cold | 1 | -1.52 | 3.87 | -7.90 | 14 |
+| ss_cold | 20 | -1.67 | 4.01 | -8.41 | 14 |
+| ss_hot | 0.1 | -1.40 | 3.80 | -8.50 | 14 |
+| ss_hot | 1 | -1.50 | 3.83 | -8.60 | 14 |
+| ss_hot | 20 | -1.53 | 3.84 | -8.93 | 14 |
+| ff_cold | 0.1 | -1.22 | 3.27 | +6.23 | 16 |
+| ff_cold | 1 | -1.41 | 3.27 | -6.27 | 14 |
+| ff_cold | 20 | -1.36 | 3.40 | -6.74 | 14 |
+| ff_hot | 0.1 | -0.18 | 3.09 | +6.40 | 16 |
+| ff_hot | 1 | -1.93 | 3.18 | -7.69 | 14 |
+| ff_hot | 20 | -2.44 | 3.15 | -7.81 | 14 |
 
-The standard deviation is 2.69-3.17 mV, over the 2.5 mV budget at every point, and the worst
-sample 8.54 mV (ss_hot, 1 mA). It is largest at ss_cold and the worst samples fall at ss_hot at
-every load, so the load-range rows run at ss_hot. The same sweep with the overlap delay at L 4
-(commit 9814a17, 16:48-17:06 UTC) read 2.66-4.23 mV, 4.17-4.23 mV at ss_hot, and worst samples
-of 10.20, 10.01 and 10.65 mV at ss_hot at 0.1, 1 and 20 mA.
+The standard deviation is 3.09-4.01 mV, over the 2.5 mV budget at every point, and the worst
+sample 8.93 mV (ss_hot, 20 mA). It is largest at ss_cold and the worst samples fall at ss_hot at
+every load, so the load-range rows run at ss_hot. Two earlier runs of the same command on the
+same cells: with the weak nfet at L 4 (commit 9814a17, 16:48-17:06 UTC) 2.66-4.23 mV, 4.17-4.23
+mV at ss_hot, worst samples 10.20, 10.01 and 10.65 mV at ss_hot at 0.1, 1 and 20 mA; at L 2
+(commit 10dfbcb, 17:12-17:30 UTC) 2.69-3.17 mV, worst 8.54 mV (ss_hot, 1 mA), but L 2 failed
+the loop's damping row (design-notes.md). The 20-sample figures move with the draw as much as
+with the circuit (the trials above), so the three runs rank the overlaps only roughly.
 
-The second record of `make mc`, VREF 1.0 V, 1 mA, ss_cold, 100 samples (its command run alone,
-the same commit, 17:12-17:26 UTC): mean -0.73 mV, standard deviation 3.52 mV, worst -10.84 mV at sample 31, one sample of the
-100 over 10 mV. With the overlap delay at L 4 it read 4.83 mV, worst +16.87 mV at sample 42, five
-over 10 mV; that sample's pump source gave about half its sink's current (design-notes.md).
+The second record of `make mc`, VREF 1.0 V, 1 mA, ss_cold, 100 samples (its command run alone
+with `-j 2`, commit cc974e0, 18:18-18:33 UTC, the last minutes beside the final run): mean
+-0.36 mV, standard deviation 4.15 mV, worst +10.83 mV at sample 42, two samples of the 100 over
+10 mV. The same record read 4.83 mV, worst +16.87 mV at sample 42 and five over 10 mV at L 4
+(commit 9814a17), and 3.52 mV, worst -10.84 mV at sample 31 and one over 10 mV at L 2 (commit
+10dfbcb). In sample 42 at L 4 the pump's source gave about half its sink's current
+(design-notes.md). The locked error row holds at VREF 1.2 V on its 20 samples a corner; at VREF
+1.0 V about one part in fifty misses 10 mV at ss_cold.
 
 ## The model's block parameters (model bench)
 

@@ -83,44 +83,45 @@ corners; ff at 1.98 V, -40 C and 105 C, with low ones.
 
 ## Figures
 
-Every figure below comes from one run unless it names another: **full run** is `.ci/run` on a
-clean clone of 2026-12-22, started 03:13 UTC on commit bd916bd, which runs `make test`
-(SIGNOFF PASS on all three configurations). "Extracted core" means the transistor-level
-regulator with the preprocessing stage and the VDTC from their extracted layouts (Magic,
-capacitance only, each device's fingers merged into one instance) and the bias, charge pump and
-pass cell as schematics with estimated wire loads; "model" means the real-number model, its
-parameters from block decks run on that netlist at the same corner. The worst figure over the
+Every figure below comes from one run unless it names another. **Final run** is `.ci/run` on a
+clean clone of 2026-12-22, started 18:29 UTC on commit 0cc9197, which runs `make test` (SIGNOFF
+PASS on all eight configurations, 1730 s): every transistor row simulates the whole regulator
+from its extraction (Magic, capacitance only, each device's fingers merged into one instance),
+and "model" means the real-number model, its parameters from block decks run on that
+extraction at the same corner. **Full run** is the earlier `.ci/run` of commit bd916bd (03:13
+UTC), on the extracted preprocessing stage and VDTC with the other blocks as schematics; the
+tables below that name it have not been rerun on the whole extraction. The worst figure over the
 five corners is given with its corner.
 
 | row | limit | worst | where | from | run |
 |---|---|---|---|---|---|
-| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.12 mV | tt | extracted core | full run |
-| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.02 mV | ff_hot, VREF 1.0 V | extracted core | full run |
-| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 6.81 mV | tt, sample 7 | extracted core | full run |
-| load_reg: 0.1 to 20 mA | <= 12 mV | 1.96 mV | ff_hot | extracted core | full run |
-| undershoot: 1 to 10 mA in 100 ns, worst of eight clock phases | <= 300 mV | 249 mV | ff_hot, phase 0 ns | extracted core | full run |
-| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 244 mV | ss_hot, phase 62.5 ns | extracted core | full run |
-| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.65 mV | ff_hot, phase 62.5 ns | extracted core | full run |
-| settle_down | <= 12 mV | 0.32 mV | tt, phase 50 ns | extracted core | full run |
-| iq: ground current at 0.1 mA, bias included | <= 40 uA | 27.7 uA | tt | extracted core | full run |
-| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 0.55 mV | ff_hot | extracted core | full run |
-| pm_light: loop phase margin at 0.1 mA | >= 45 deg | 72.6 deg | ss_cold | model | full run |
-| pm_heavy: loop phase margin at 20 mA | >= 45 deg | 85.6 deg | ss_cold | model | full run |
-| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208 mV | tt, phase 0 ns | extracted core | full run |
-| model_undershoot_tt: the same on the model | (goal below) | 203 mV | tt, phase 0 ns | model | full run |
-| model_agreement_pct: \|model / transistors - 1\| of the typical undershoot | <= 20 % | 2.3 % | tt | model and extracted core | full run |
-| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 9.4 dB, unmet | ss_hot | extracted core | full run |
-| undershoot_stretch | <= 200 mV | 249 mV, unmet | ff_hot, phase 0 ns | extracted core | full run |
+| function_tt: cold start at 1 mA, \|VOUT - VREF\| | <= 10 mV | 0.67 mV | tt | whole extraction | final run |
+| function: the same at VREF 1.0 and 1.3 V | <= 10 mV | 1.03 mV | ff_hot, VREF 1.3 V | whole extraction | final run |
+| error: 1 mA, 20 mismatch samples a corner, started near lock | <= 10 mV | 7.39 mV | ss_hot, sample 14 | whole extraction | final run |
+| load_reg: 0.1 to 20 mA | <= 12 mV | 0.74 mV | ff_hot | whole extraction | final run |
+| undershoot: 1 to 10 mA in 100 ns | <= 300 mV | 249.5 mV | ss_hot, phase 0 ns | whole extraction | final run |
+| overshoot: 10 to 1 mA in 100 ns | <= 300 mV | 244.5 mV | ss_hot, phase 75 ns | whole extraction | final run |
+| settle_up: 100 ns averages from 5 us after the step | <= 12 mV | 0.49 mV | ff_hot, phase 0 ns | whole extraction | final run |
+| settle_down | <= 12 mV | 0.36 mV | tt, phase 75 ns | whole extraction | final run |
+| iq: ground current at 0.1 mA, bias included | <= 40 uA | 31.3 uA | tt | whole extraction | final run |
+| startup: VIN ramp 0 to vdd in 2 us, from 15 us on | <= 12 mV | 1.15 mV | ff_hot | whole extraction | final run |
+| pm_light: phase margin at 0.1 mA | >= 45 deg | 69.0 deg | ss_cold | model | final run |
+| pm_heavy: phase margin at 20 mA | >= 45 deg | 84.2 deg | ss_cold | model | final run |
+| undershoot_tt: 1 to 10 mA, typical | <= 300 mV | 208.7 mV | tt, phase 0 ns | whole extraction | final run |
+| model_agreement_pct: the model's typical undershoot (204.2 mV) against the transistors' | <= 20 % | 2.1 % | tt | model and whole extraction | final run |
+| psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 11.2 dB, unmet | ff_hot | whole extraction | final run |
+| undershoot_stretch | <= 200 mV | 249.5 mV, unmet | ss_hot, phase 0 ns | whole extraction | final run |
 
-The project's own configurations, in the same run: the drawn core alone (`signoff/core.toml`)
-is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS,
-and holds its input-referred offset within 0.28 mV (ss_cold) against its 3 mV budget at every
-corner. The loop's damping on transistors (`signoff/loop.toml`), from the ringing after a 10 %
-load step at VREF 1.0 and 1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least
-48.5 deg of equivalent phase margin (ff_hot, 0.1 mA, VREF 1.3 V). Two planted circuit faults are
-caught: the VDTC's inputs swapped in the top cell (function_tt) and Cc entered 10x small
-(pm_light reads 12.9-25.1 deg at the five corners); and one in the layout, a short between VINP
-and VINN (LVS).
+The project's own configurations, in the final run: each drawn leaf and the whole macro are DRC
+clean in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS; the
+core's input-referred offset is at most 0.40 mV (ss_hot) against 3 mV; the loop's damping on
+transistors (`signoff/loop.toml`), from the ringing after a 10 % load step at VREF 1.0 and
+1.3 V, 0.1 and 20 mA, at ss_cold, ss_hot and ff_hot, is at least 57.3 deg of equivalent phase
+margin (ss_hot, 0.1 mA, VREF 1.0 V); the error at 0.1 and 20 mA, VREF 1.0 and 1.3 V, 20 samples
+at ss_hot, is at most 8.93 mV. Three planted faults are caught: the VDTC's inputs crossed in the
+top cell's drawing and schematic (function_tt reads 1200 mV), Cc drawn and entered as one MIM
+unit of ten (pm_light_tt reads 22.2 deg; both figures from spot runs of the patched copies), and a via shorting
+VINP to VINN in the preprocessing stage (LVS).
 
 The model's phase margin at the three set points (full run):
 

@@ -151,7 +151,10 @@ Each entry is a failure met while designing, with its cause and the fix.
   still, so the pump's source gave about half the sink's current, and the loop
   rested where the pulse-width difference made up for it; the overlap, 3.2-3.6 ns
   at the slow corners as drawn, multiplies every such spread. Fix: the overlap
-  delay's weak nfet at L 3 instead of 4. L 2 went further (overlap at zero error
+  delay's weak nfet at L 3 instead of 4: the overlap at zero error is 2.88-3.18 ns
+  at ss, 1.99 ns at tt and 1.29-1.60 ns at ff, and +-0.5 mV still give
+  pulse-width differences of the right sign at every corner (core bench in the
+  final run of the README). L 2 went further (overlap at zero error
   2.26-2.53 ns at ss, 1.03-1.25 ns at ff, +-0.5 mV still of the right sign at
   every corner; at ss_hot, VREF 1.0 V, 2.97 and 3.01 mV at 0.1 and 20 mA, worst
   8.21 and 8.35 mV) but failed the loop's damping bound at ss_cold, VREF 1.3 V,
