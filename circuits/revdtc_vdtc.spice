@@ -50,11 +50,12 @@ XAP2 X SP2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XAN1 X SN2 XA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XAN2 XA SP2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * OVERLAP DELAY
-* slow fall through a weak nfet, then a skewed restoring inverter: 1-2 ns drawn
+* slow fall through a weak nfet, then a skewed restoring inverter: 1.3-3.2 ns drawn
 XDP1 D1 X VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDN1 D1 X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDP2 D2 D1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak long nfet: sets the overlap, over which the pump's up/down spread acts
+* weak long nfet: sets the overlap; L 3, not 4, since the pump's up/down spread
+* acts over it; L 2 left the light-load damping under 45 deg at ss_cold
 XDN2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDP3 D3 D2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * weak nfet: early trip, little crowbar

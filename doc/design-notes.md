@@ -387,8 +387,10 @@ signoff/top.toml --only drc,lvs,pex` pass. The extracted VDTC has 45 nets before
   budget (26.9 ns before); smaller timing capacitors may take it back (not tried). The kit's finer
   passes can still place floating squares 0.3-3 um from wiring and on the li, metal1 and metal2
   places left untied; a fill exclusion over the matched parts would keep them out, but a
-  fill-block layer reads back as obstruction in the sign-off's extraction (above; not run
-  again here). The top cell's LEF now has a metal5 obstruction over the VDTC.
+  fill-block layer reads back as obstruction in the sign-off's extraction (above). Painting
+  Magic's `fillblock` type over the whole VDTC before `gds write` wrote no fill-block layer
+  into the GDS at all, and the extraction came out identical, capacitor for capacitor (a
+  scratch copy, 2026-12-22); why is not found. The top cell's LEF now has a metal5 obstruction over the VDTC.
 
 ### The pass cell
 
