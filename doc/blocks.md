@@ -300,9 +300,10 @@ day (preprocessing stage and VDTC without wire loads), 22 minutes on 8 shared co
 | ff_cold | 200 | +0.10 | 2.50 | -6.72 | 11 |
 
 Every sample holds the 10 mV row: the samples span -6.59 to +6.33 mV at tt and -6.72 to
-+6.10 mV at ff_cold. The mean plus three standard deviations is 7.8 mV at tt and 7.6 mV at
-ff_cold. Sample 11 at ff_cold, the sign-off's worst (7.59 mV with the wire loads), is again the
-worst at ff_cold.
++6.10 mV at ff_cold. On these schematics the mean plus three standard deviations is 7.8 mV at
+tt and 7.6 mV at ff_cold; the drawn macro spreads 3.1-4.2 mV at VREF 1.0 V (`make error-sweep`
+and the second record of `make mc`, below), so these two figures do not hold for it. Sample 11
+at ff_cold, the sign-off's worst (7.59 mV with the wire loads), is again the worst at ff_cold.
 
 ### The error row, schematic and extracted core
 

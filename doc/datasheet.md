@@ -4,7 +4,9 @@
 
 revdtc is an output-capacitor-free low-dropout regulator IP for SKY130 (sky130A, 1.8 V
 devices). It supplies a 1.0-1.3 V logic domain (1.2 V typical) from a 1.62-1.98 V rail, 0.1 to
-20 mA into the domain's 200 pF, within 10 mV of VREF untrimmed. Its error amplifier is a
+20 mA into the domain's 200 pF, within 10 mV of VREF untrimmed on every mismatch sample of the
+error row (20 a corner, VREF 1.2 V, 1 mA, final run); at VREF 1.0 V and ss_cold, two of 100
+samples miss 10 mV (+10.83 mV at worst, `make mc`, 2026-12-22). Its error amplifier is a
 voltage-difference-to-time converter (VDTC) clocked at a fixed 10 MHz. A preprocessing stage
 of two nfet followers into diode loads shifts VREF and VOUT to VINP and VINN; in each clock
 cycle the VDTC discharges two timing nodes with currents set by a pfet pair on VINP and VINN,
@@ -112,6 +114,10 @@ five corners is given with its corner.
 | psrr (stretch): 100 kHz at 10 mA | >= 20 dB | 11.2 dB, unmet | ff_hot | whole extraction | final run |
 | undershoot_stretch | <= 200 mV | 249.5 mV, unmet | ss_hot, phase 0 ns | whole extraction | final run |
 
+The step rows cover 1 to 10 mA steps in 100 ns and back; a step across the whole load range in
+100 ns is not covered, and no bench of the project runs one. Since a 9 mA step already dips up
+to 249.5 mV, a 0.1 to 20 mA step should be expected to dip well past 300 mV.
+
 The project's own configurations, in the final run: each drawn leaf and the whole macro are DRC
 clean in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS; the
 core's input-referred offset is at most 0.40 mV (ss_hot) against 3 mV; the loop's damping on
@@ -152,8 +158,11 @@ Plots (each PNG names its run in its title):
 - `doc/loadreg.png`: VOUT - VREF over the load range at tt, from the loadcurve bench (the same
   target): +0.41 mV from 0.1 to 20 mA.
 - `doc/error_mc.png`: the error distribution of the 200-sample mismatch record at tt and
-  ff_cold (`make mc`, 2026-12-21, on the schematics): standard deviations 2.45 and 2.50 mV,
-  worst -6.59 and -6.72 mV.
+  ff_cold (`make mc`, 2026-12-21), of the schematics before the cells were drawn: standard
+  deviations 2.45 and 2.50 mV, worst -6.59 and -6.72 mV. The drawn macro spreads wider, 3.1-4.2
+  mV at VREF 1.0 V (`make error-sweep`, every corner at 0.1, 1 and 20 mA, and `make mc`, 100
+  samples at ss_cold, 1 mA; 2026-12-22; Block figures, "Output error under mismatch"), so a
+  yield read from this plot overstates the macro's.
 - `doc/model_loop.png`: the model's loop gain and phase at 0.1 and 20 mA, tt, VREF 1.2 V (the
   model bench run by those commands).
 - `doc/function_tt.png` and `doc/step_tt.png`: the typical cold start and step (`make plots`,
