@@ -260,8 +260,8 @@ Runs named in the table:
        the 100-sample record of ``make mc`` at VREF 1.0 V, 1 mA, ss_cold
      - Standard deviation 3.09-4.01 mV at VREF 1.0 V over the 300 samples of the sweep, worst 8.93 mV (ss_hot, 20 mA), against up to 4.23 mV and 10.65 mV at L 4 (error sweep, blocks.md); 100 samples at ss_cold, 1 mA: 4.15 mV, worst +10.83 mV, two over 10 mV (was 4.83 mV and five); error_light 8.50 mV and error_heavy 8.93 mV at ss_hot (final run): met, the 2.5 mV budget missed.
    * - LR10 datasheet overstated the drawn macro
-     - Error plot from pre-layout schematics; larger steps unstated.
+     - Pre-layout error plot; larger steps unstated.
      - misleads users
      - Conditions beside the 10 mV, plot and step rows.
      - none (documents)
-     - 3.1-4.2 mV at VREF 1.0 V (error sweep, make mc)
+     - 3.1-4.2 mV at VREF 1.0 V (error sweep; make mc, 100 samples, ss_cold)

@@ -161,8 +161,8 @@ Plots (each PNG names its run in its title):
   ff_cold (`make mc`, 2026-12-21), of the schematics before the cells were drawn: standard
   deviations 2.45 and 2.50 mV, worst -6.59 and -6.72 mV. The drawn macro spreads wider, 3.1-4.2
   mV at VREF 1.0 V (`make error-sweep`, every corner at 0.1, 1 and 20 mA, and `make mc`, 100
-  samples at ss_cold, 1 mA; 2026-12-22; Block figures, "Output error under mismatch"), so a
-  yield read from this plot overstates the macro's.
+  samples at ss_cold, 1 mA; 2026-12-22; Block figures, "The error at VREF 1.0 V over the load
+  range"), so a yield read from this plot overstates the macro's.
 - `doc/model_loop.png`: the model's loop gain and phase at 0.1 and 20 mA, tt, VREF 1.2 V (the
   model bench run by those commands).
 - `doc/function_tt.png` and `doc/step_tt.png`: the typical cold start and step (`make plots`,
